@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was read against the specification before design work, with hand calculation,
+and each fault below was shown with a concrete failing case. The table keeps the case, its severity,
+the fix taken into the design, the test or run that covers it and that test's result in the
+schematic runs of this release. C1 and C2 came from a second reading of the plan and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - At ff, 1.32 V and 70 °C the 1x half-period falls to tens of microseconds, while a
+       comparator on a PTAT bias of a few nA needs several microseconds to switch. The ratio
+       falls to 3.1 to 3.7 and the delay adds up to 0.9 °C of trim error at 60 °C.
+     - blocks speed_ratio
+     - The comparator is biased from ICMP, a replica of the sensing device, so its delay stays
+       a fixed share of the ramp at every corner and temperature.
+     - speed_ratio at every corner; cmp_delay (comparator delay over half-period at the
+       oscillator's own slope, both speeds)
+     - RESULT_R1
+   * - R2
+     - Power-up at ff with a 100 µs ramp. The sensing device charges the active bank before
+       the generator and comparator are alive, CMP comes up high, the toggle never sees a
+       rising edge and RAMP climbs to VDD. A supply sag that leaves a bank charged ends the
+       same way.
+     - blocks startup
+     - ptat_gen gives RDY. While RDY is low both banks and RAMP are held at VSS and the toggle
+       is preset. RDY falls again if the loop collapses.
+     - startup (100 µs ramp, both speeds); startup_restart (bank A charged to VDD and CMP
+       high at the start)
+     - RESULT_R2
+   * - R3
+     - A current-limited comparator output drives the toggle at 0.2 to 0.5 V/µs, so both
+       latches are partly open for about a microsecond, the flip-flop can toggle twice, and
+       the crowbar charge of 1 to 2 pC an edge breaks the 30 nW limit.
+     - blocks power
+     - The comparator ends in a Schmitt stage with current-limited input and positive
+       feedback. Switching and short-circuit charge is budgeted under 1 pC per period.
+     - power at tt; toggle_edges (PHI edges per CMP edge, exactly one) at every corner
+     - RESULT_R3
+   * - R4
+     - In 1x the three unused units of each bank float and add about 6 fF each plus switch
+       leakage to the bank, which pulls the ratio down to 3.73 to 3.9, and a model that adds
+       the RAMP capacitance to C is 2 to 6% long.
+     - blocks speed_ratio, model_agreement
+     - Unused units are held at VSS in 1x, so only a switch junction is reset with the bank.
+       Bank switches are sized for leakage. C_eff is measured as a bank's charge per ramp
+       over the ramp's swing.
+     - speed_ratio at every corner; toggle bench prints C_eff in both speeds; bank_leak;
+       model_agreement once the model is built
+     - RESULT_R4
+   * - R5
+     - A step of 2 °C towards 37 °C is no step at tt, so -dlnP/dT is 0/0.
+     - blocks function_tt
+     - The func bench steps towards 35 °C (37 to 35, 0 to 2, 70 to 68 °C).
+     - function_tt, function
+     - RESULT_R5
+   * - R6
+     - A start-up injector that leaks 1% at tt leaks about 13% at ff and 70 °C, because every
+       off device carries the zero-VGS current, and VPTAT shifts by enough for 0.17 °C of
+       trim error.
+     - costs trim_error margin
+     - The injector is held off by a stacked device.
+     - ptat_startup_leak (injector share of the loop current, under 1%) at every corner
+     - RESULT_R6
+   * - R7
+     - SPEED changed mid-ramp: from 1x to 4x the ramp drops to a quarter, and from 4x to 1x
+       the floating plates are driven below VSS at the next reset. One or two periods are
+       wrong.
+     - minor
+     - Each bank takes SPEED only while it is held in reset. The host discards the first two
+       periods after a change.
+     - make target with SPEED changed mid-conversion (not built yet)
+     - RESULT_R7
+   * - R8
+     - The counter takes SENSOR high at reset release for an edge and a dead sensor never sets
+       OVERFLOW. The trim tool accepts equal calibration temperatures, swapped periods and a
+       saturated count.
+     - minor
+     - The counter arms after SENSOR is seen low and flags OVERFLOW while unarmed. The trim
+       tool rejects those inputs with a clear error.
+     - trim tool tests (tests/test_trim.py); counter bench once the counter is built
+     - RESULT_R8
+   * - R9
+     - One stop time for all corners runs thousands of 1x periods at fast to cover a few 4x
+       periods at slow.
+     - blocks CI
+     - Every whole-sensor transient stops on a count of OUT edges, with its largest time step
+       taken from an operating-point estimate of the period.
+     - CI wall time, printed by .ci/run
+     - RESULT_R9
+   * - R10
+     - A noise bench at the comparator input alone leaves out the shot noise of I_S, the
+       largest term.
+     - minor, misreports a stretch row
+     - The noise bench adds the sensing current's noise from a .noise of sense_src.
+     - resolution, with both terms printed
+     - RESULT_R10
+   * - C1
+     - After a SPEED change the counter reports a mixed or old-speed period as VALID, which
+       the host solves with the new speed's fit and reads 8 to 25 °C hot.
+     - minor
+     - The host discards the first two VALID counts after any change of SPEED. The counter
+       bench will check it with changes in both halves of the period.
+     - counter bench (not built yet)
+     - RESULT_C1
+   * - C2
+     - Waiting for RDY leaves the generator only a fraction of a fast-corner period to settle,
+       because the first full period must end within two periods of the ramp's end.
+     - blocks startup at fast
+     - RDY is budgeted to rise within 0.4 of a fast-corner 1x period.
+     - ptat_ready_fast (RDY within 15 µs of the ramp's end at the fast corner); startup at
+       every corner
+     - RESULT_C2
