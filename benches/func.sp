@@ -51,13 +51,13 @@ foreach speed 0 1
     alterparam speed_level = $speed_volts
     reset
     option temp=$tval
-    let tstep = $estimate_1x/800
+    let tstep = $estimate_1x/200
     let tstop = 100e-6 + 30*(1+3*$speed)*$estimate_1x
     set tstep = "$&tstep"
     set tstop = "$&tstop"
     stop when v(out) < $half
     tran $tstep $tstop uic
-    repeat 5
+    repeat 3
       delete all
       stop when v(out) > $half
       resume
@@ -67,14 +67,14 @@ foreach speed 0 1
     end
     delete all
     let edge_2 = -1
-    let edge_4 = -1
+    let edge_3 = -1
     meas tran edge_2 when v(out)=$half rise=2
-    meas tran edge_4 when v(out)=$half rise=4
+    meas tran edge_3 when v(out)=$half rise=3
     let index = const.run_index
     set index = "$&index"
-    if edge_2 > 0 and edge_4 > edge_2
-      let const.periods[$index] = (edge_4 - edge_2)/2
-      let period_us = 1e6*(edge_4 - edge_2)/2
+    if edge_2 > 0 and edge_3 > edge_2
+      let const.periods[$index] = (edge_3 - edge_2)
+      let period_us = 1e6*(edge_3 - edge_2)
       echo "period_us_speed$speed = $&period_us"
     else
       echo "error: no oscillation at speed $speed and $tval C"

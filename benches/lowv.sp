@@ -43,13 +43,13 @@ foreach speed 0 1
     set speed_volts = "$&speed_volts"
     alterparam speed_level = $speed_volts
     reset
-    let tstep = $estimate_1x/800
+    let tstep = $estimate_1x/200
     let tstop = 100e-6 + 30*(1+3*$speed)*$estimate_1x
     set tstep = "$&tstep"
     set tstop = "$&tstop"
     stop when v(out) < $half
     tran $tstep $tstop uic
-    repeat 5
+    repeat 3
       delete all
       stop when v(out) > $half
       resume
@@ -59,12 +59,12 @@ foreach speed 0 1
     end
     delete all
     let edge_2 = -1
-    let edge_4 = -1
+    let edge_3 = -1
     meas tran edge_2 when v(out)=$half rise=2
-    meas tran edge_4 when v(out)=$half rise=4
-    if edge_2 > 0 and edge_4 > edge_2
+    meas tran edge_3 when v(out)=$half rise=3
+    if edge_2 > 0 and edge_3 > edge_2
       let out_mean = -1
-      meas tran out_mean avg v(out) from=$&edge_2 to=$&edge_4
+      meas tran out_mean avg v(out) from=$&edge_2 to=$&edge_3
       let const.duties[$speed] = 50*out_mean/$half
       if out_mean < 0
         let const.fail_count = const.fail_count + 1

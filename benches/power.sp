@@ -42,13 +42,13 @@ foreach speed 0
     set speed_volts = "$&speed_volts"
     alterparam speed_level = $speed_volts
     reset
-    let tstep = $estimate_1x/800
+    let tstep = $estimate_1x/200
     let tstop = 100e-6 + 30*(1+3*$speed)*$estimate_1x
     set tstep = "$&tstep"
     set tstop = "$&tstop"
     stop when v(out) < $half
     tran $tstep $tstop uic
-    repeat 5
+    repeat 3
       delete all
       stop when v(out) > $half
       resume
@@ -58,12 +58,12 @@ foreach speed 0
     end
     delete all
     let edge_2 = -1
-    let edge_4 = -1
+    let edge_3 = -1
     meas tran edge_2 when v(out)=$half rise=2
-    meas tran edge_4 when v(out)=$half rise=4
-    if edge_2 > 0 and edge_4 > edge_2
+    meas tran edge_3 when v(out)=$half rise=3
+    if edge_2 > 0 and edge_3 > edge_2
       let supply_mean = 1
-      meas tran supply_mean avg i(vsup) from=$&edge_2 to=$&edge_4
+      meas tran supply_mean avg i(vsup) from=$&edge_2 to=$&edge_3
       if supply_mean < 0
         let power_nw = -supply_mean*2*$half*1e9
         let current_na = -supply_mean*1e9

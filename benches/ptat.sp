@@ -150,7 +150,8 @@ meas tran trdy when v(rdy)=$&vmid rise=1
 let rdy_low = 0
 let rdy_min = -1
 if ( trdy gt 0 )
-  meas tran rdy_min min v(rdy) from=$&trdy to=12m
+  let trdy_after = trdy + 1e-6
+  meas tran rdy_min min v(rdy) from=$&trdy_after to=12m
   if ( rdy_min lt vmid )
     let rdy_low = 1
   end

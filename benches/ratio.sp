@@ -25,7 +25,7 @@ btemp temp_node 0 v='temper'
 
 .control
 set num_threads=1
-save v(out) v(temp_node) v(est_vdd) vest_isns#branch
+save v(out) v(temp_node) v(est_vdd) vest_isns#branch v(xdut.phi) v(xdut.xcore.cmp)
 op
 let temp_start = v(temp_node)
 let half_level = v(est_vdd)/2
@@ -36,6 +36,7 @@ set tval = "$&temp_start"
 destroy all
 setplot const
 let periods = vector(2)
+let edge_ratios = vector(2)
 let fail_count = 0
 
 foreach speed 0 1
@@ -43,13 +44,13 @@ foreach speed 0 1
     set speed_volts = "$&speed_volts"
     alterparam speed_level = $speed_volts
     reset
-    let tstep = $estimate_1x/800
+    let tstep = $estimate_1x/200
     let tstop = 100e-6 + 30*(1+3*$speed)*$estimate_1x
     set tstep = "$&tstep"
     set tstop = "$&tstop"
     stop when v(out) < $half
     tran $tstep $tstop uic
-    repeat 5
+    repeat 3
       delete all
       stop when v(out) > $half
       resume
@@ -59,12 +60,22 @@ foreach speed 0 1
     end
     delete all
     let edge_2 = -1
-    let edge_4 = -1
+    let edge_3 = -1
     meas tran edge_2 when v(out)=$half rise=2
-    meas tran edge_4 when v(out)=$half rise=4
-    if edge_2 > 0 and edge_4 > edge_2
-      let const.periods[$speed] = (edge_4 - edge_2)/2
-      let period_us = 1e6*(edge_4 - edge_2)/2
+    meas tran edge_3 when v(out)=$half rise=3
+    * toggle check: PHI edges per rising CMP edge after the supply ramp
+    let samples = length(time)
+    let late = time[1,samples-1] gt 100e-6
+    let cmp_high = v(xdut.xcore.cmp) gt $half
+    let phi_high = v(xdut.phi) gt $half
+    let cmp_rises = mean(((cmp_high[1,samples-1] - cmp_high[0,samples-2]) gt 0.5)*late)*(samples-1)
+    let phi_edges = mean((abs(phi_high[1,samples-1] - phi_high[0,samples-2]) gt 0.5)*late)*(samples-1)
+    if cmp_rises > 0
+      let const.edge_ratios[$speed] = phi_edges/cmp_rises
+    end
+    if edge_2 > 0 and edge_3 > edge_2
+      let const.periods[$speed] = (edge_3 - edge_2)
+      let period_us = 1e6*(edge_3 - edge_2)
       echo "period_us_speed$speed = $&period_us"
     else
       echo "error: no oscillation at speed $speed"
@@ -76,6 +87,17 @@ end
 if fail_count = 0
   let speed_ratio = periods[1]/periods[0]
   echo "speed_ratio = $&speed_ratio"
+end
+if edge_ratios[0] > 0 and edge_ratios[1] > 0
+  let edges_1x = edge_ratios[0]
+  let edges_4x = edge_ratios[1]
+  echo "edges_1x = $&edges_1x"
+  echo "edges_4x = $&edges_4x"
+  let edges_per_cmp = edges_1x
+  if abs(edges_4x - 1) > abs(edges_1x - 1)
+    let edges_per_cmp = edges_4x
+  end
+  echo "edges_per_cmp = $&edges_per_cmp"
 end
 .endc
 .end

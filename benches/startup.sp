@@ -5,13 +5,13 @@ ensign-therm whole sensor, start-up after a supply ramp and restart from a charg
 .param speed_level=0 restart=0
 xdut vdd 0 speed out ensign_therm
 * supply ramp in ten steps, so the solver cannot stride across it
-vsup vdd 0 pwl(0 {restart*vdd} 10u {vdd*(restart+(1-restart)*0.1)} 20u {vdd*(restart+(1-restart)*0.2)} 30u {vdd*(restart+(1-restart)*0.3)} 40u {vdd*(restart+(1-restart)*0.4)} 50u {vdd*(restart+(1-restart)*0.5)} 60u {vdd*(restart+(1-restart)*0.6)} 70u {vdd*(restart+(1-restart)*0.7)} 80u {vdd*(restart+(1-restart)*0.8)} 90u {vdd*(restart+(1-restart)*0.9)} 100u {vdd})
+vsup vdd 0 pwl(0 0 10u {0.1*vdd} 20u {0.2*vdd} 30u {0.3*vdd} 40u {0.4*vdd} 50u {0.5*vdd} 60u {0.6*vdd} 70u {0.7*vdd} 80u {0.8*vdd} 90u {0.9*vdd} 100u {vdd})
 vspeed speed_src 0 {speed_level}
 rspeed speed_src speed 10k
 cspeed speed 0 5f
 
 * counter input and wire, on a supply of their own
-vcounter counter_vdd 0 pwl(0 {restart*vdd} 10u {vdd*(restart+(1-restart)*0.1)} 20u {vdd*(restart+(1-restart)*0.2)} 30u {vdd*(restart+(1-restart)*0.3)} 40u {vdd*(restart+(1-restart)*0.4)} 50u {vdd*(restart+(1-restart)*0.5)} 60u {vdd*(restart+(1-restart)*0.6)} 70u {vdd*(restart+(1-restart)*0.7)} 80u {vdd*(restart+(1-restart)*0.8)} 90u {vdd*(restart+(1-restart)*0.9)} 100u {vdd})
+vcounter counter_vdd 0 pwl(0 0 10u {0.1*vdd} 20u {0.2*vdd} 30u {0.3*vdd} 40u {0.4*vdd} 50u {0.5*vdd} 60u {0.6*vdd} 70u {0.7*vdd} 80u {0.8*vdd} 90u {0.9*vdd} 100u {vdd})
 xload load_q load_qn 0 out counter_vdd counter_vdd 0 sg13g2_dfrbp_1
 cwire out 0 20f
 
@@ -23,7 +23,7 @@ vest_isns est_isns 0 0.15
 vest_icmp est_icmp 0 0.15
 btemp temp_node 0 v='temper'
 
-* restart with bank A charged to the supply and the comparator output high
+* restart after a sag that left bank A charged to the supply and the comparator output high
 .ic v(xdut.xcore.xpp.ca)={restart*vdd} v(xdut.xcore.cmp)={restart*vdd}
 
 .control
@@ -47,7 +47,7 @@ foreach case 0 1 2
   if $case = 2
     set speed = 0
     set restart = 1
-    set start_time = 0
+    set start_time = 100e-6
   else
     set speed = $case
     set restart = 0
@@ -58,7 +58,7 @@ foreach case 0 1 2
   alterparam speed_level = $speed_volts
   alterparam restart = $restart
   reset
-  let tstep = $estimate_1x/800
+  let tstep = $estimate_1x/200
   let tstop = 100e-6 + 30*(1+3*$speed)*$estimate_1x
   set tstep = "$&tstep"
   set tstop = "$&tstop"

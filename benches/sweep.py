@@ -51,13 +51,13 @@ set num_threads=1
 save v(out) vest_isns#branch
 op
 let estimate = 2*{units}*0.505e-12*0.3*({temp}+273.15)/310.15/i(vest_isns)
-let tstep = estimate/(800*{units})
+let tstep = estimate/(200*{units})
 let tstop = 100e-6 + 30*estimate
 set tstep = "$&tstep"
 set tstop = "$&tstop"
 stop when v(out) < {half}
 tran $tstep $tstop uic
-repeat 5
+repeat 3
   delete all
   stop when v(out) > {half}
   resume
@@ -67,11 +67,11 @@ repeat 5
 end
 delete all
 let edge_2 = -1
-let edge_4 = -1
+let edge_3 = -1
 meas tran edge_2 when v(out)={half} rise=2
-meas tran edge_4 when v(out)={half} rise=4
-if edge_2 > 0 and edge_4 > edge_2
-  let period = (edge_4 - edge_2)/2
+meas tran edge_3 when v(out)={half} rise=3
+if edge_2 > 0 and edge_3 > edge_2
+  let period = edge_3 - edge_2
   echo "period_s = $&period"
 end
 .endc

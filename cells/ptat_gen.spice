@@ -47,8 +47,9 @@ xt1n tnm sd VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps
 xt2n rb sd tnm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xtfp tpm rb VSS VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ feedback sets the hysteresis
 xtfn tnm rb VDD VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xi2p RDY rb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xi2n RDY rb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xi2p RDY rb VDD VDD sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak driver and xcr slew ready over about 0.1 us, so the toggle sees a clean release
+xi2n RDY rb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xcr RDY VSS cap_cmim w=5u l=5u
 
 * wiring
 cw1 n1 VSS 2f

@@ -28,3 +28,43 @@ Start-up injector gated from an analog node
 The first start-up injector was gated from the ready detector's analog node, which does not
 reach VDD at the fast corner, and it leaked 2% of the loop current there. It is now gated from
 the full-swing RDY output through two stacked 2 µm PMOS devices, and leaks 0.22% at fast.
+
+False second state from the default gmin
+----------------------------------------
+
+At the slow corner the generator's operating point landed 30 mV below the end state of the
+ramped transient, and the loop-gain replica could not match the cell. ngspice puts its
+default gmin of 1e-12 S across every junction, which adds 0.3 to 0.9 pA per device against
+a loop current of 3.5 pA. All simulations now run with gmin at 1e-15 S, and the generator
+shows one operating state at every corner.
+
+Solver stalls at the comparator trip and the bank swap
+------------------------------------------------------
+
+With second-order gear, whole-sensor transients stopped with "timestep too small" at the
+comparator's trip or at the bank swap, even with ideal currents in place of the sensing
+source, while no block failed alone. Raising itl4, loosening reltol or abstol, switching off
+gate current and adding node capacitance did not help. First-order gear (maxord=1) with
+trtol=1 passed at tt and fast, and is set for every simulation. The largest time step is
+1/200 of the estimated 1x period in both speeds, because the comparator's own dynamics, and
+not the ramp, set the step that the solver can survive. The supply ramp is drawn in ten
+steps so that the solver cannot stride across it.
+
+Slow ready edge, then a wrong latch state
+-----------------------------------------
+
+The ready detector's delay node charges at a few pA, so the plain inverter that followed it
+sat in its transition region for milliseconds, and the solver stalled when the banks were
+released. A Schmitt trigger now gives RDY one clean edge. That edge was then so sharp that the
+solver crossed it in one step and settled the toggle flip-flop in its other state, which
+showed as a PHI edge with no CMP edge (1.25 PHI edges per CMP edge at tt). The RDY driver is
+now weak and loaded with 37 fF, so RDY rises over about 0.1 µs.
+
+Gate tunnelling at picoampere nodes
+-----------------------------------
+
+A 4 µm² PMOS gate with 0.9 V across its oxide conducts about 43 pA in this kit, and 1 µm²
+with 0.4 V about 0.4 pA (operating points at tt, 37 °C). That is comparable with the
+generator's branch currents at the slow corner and with I_S (9 pA at slow, 0 °C). The
+comparator's input devices are therefore kept at 1 µm², and benches bias load devices
+as the real stage does.

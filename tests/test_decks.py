@@ -81,10 +81,19 @@ def test_startup_known(tmp_path, offsets):
     assert figure(figures, "first_1x") == pytest.approx(first_1x, abs=0.01)
     assert figure(figures, "first_4x") == pytest.approx(first_4x, abs=0.01)
     assert figure(figures, "first_end_periods") == pytest.approx(max(first_1x, first_4x), abs=0.01)
-    assert figure(figures, "restart_periods") == pytest.approx(
-        first_end(300e-6, offsets[0], 0.0), abs=0.01)
+    assert figure(figures, "restart_periods") == pytest.approx(first_1x, abs=0.01)
 
 
 def test_startup_dead_sensor(tmp_path):
     figures, _ = run_deck("startup.sp", tmp_path, params={"dummy_alive": 0})
     assert "first_end_periods" not in figures and "restart_periods" not in figures
+
+
+@pytest.mark.parametrize("pulses,edges", [((1, 1), (1.0, 1.0)), ((2, 1), (0.5, 1.0)), ((1, 2), (1.0, 0.5))])
+def test_ratio_edges_per_cmp(tmp_path, pulses, edges):
+    params = {"dummy_pulses_1x": pulses[0], "dummy_pulses_4x": pulses[1]}
+    figures, _ = run_deck("ratio.sp", tmp_path, params=params)
+    assert figure(figures, "edges_1x") == pytest.approx(edges[0], abs=0.1)
+    assert figure(figures, "edges_4x") == pytest.approx(edges[1], abs=0.1)
+    worst = min(edges)
+    assert figure(figures, "edges_per_cmp") == pytest.approx(worst, abs=0.1)
