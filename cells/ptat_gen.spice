@@ -36,7 +36,8 @@ xm5a sm n1 n5m VSS sg13_lv_nmos w=0.9u l=0.7u ad=0.306p as=0.306p pd=2.48u ps=2.
 xm5b n5m n1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
 
 * ready delay
-xp5 sd n2 VDD VDD sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xp5 sdc n2 VDD VDD sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpc5 sd vb sdc VDD sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ cascode keeps the schmitt kick on sd off the mirror node n2
 xcd sd VSS cap_cmim w=6u l=6u $ sets the ready delay against the loop current
 xk1 kk VDD sd sd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ conducts when the supply sags below sd
 xk2 kk VSS VSS VSS sg13_lv_nmos w=0.15u l=0.3u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -72,4 +73,5 @@ cw17 kk VSS 2f
 cw18 rb VSS 2f
 cw19 tpm VSS 1f
 cw20 tnm VSS 1f
+cw21 sdc VSS 2f
 .ends
