@@ -10,14 +10,13 @@ setup: .venv/.done
 
 .venv/.done: trim/pyproject.toml
 	python3 -m venv .venv
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet numpy scipy pytest
 	$(PYTHON) -m pip install --quiet -e trim
 	touch $@
 
-# whole sensor at typical in both speeds, trimmed at 25 and 50 C
+# whole sensor in both speeds, trimmed at 25 and 50 C
 demo: setup
-	signoff sim signoff/ensign_therm.toml trim --corner tt
+	signoff sim signoff/ensign_therm.toml trim --corner $(CORNER)
 
 test: unit signoff
 

@@ -1,127 +1,127 @@
 .subckt pingpong VDD VSS RAMP CMP RDY SPEED PHI
 
 * banks
-xca1 CA VSS cap_cmim w=18.3u l=18.3u
+xca1 CA VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf unit, 18.3 um square
 xca2 CAX VSS cap_cmim w=18.3u l=18.3u $ units 2 to 4 share one join switch, one leakage path
-xca3 CAX VSS cap_cmim w=18.3u l=18.3u
-xca4 CAX VSS cap_cmim w=18.3u l=18.3u
-xcb1 CB VSS cap_cmim w=18.3u l=18.3u
+xca3 CAX VSS cap_cmim w=18.3u l=18.3u $ same unit
+xca4 CAX VSS cap_cmim w=18.3u l=18.3u $ same unit
+xcb1 CB VSS cap_cmim w=18.3u l=18.3u $ 0.5 pf unit, 18.3 um square
 xcb2 CBX VSS cap_cmim w=18.3u l=18.3u $ units 2 to 4 share one join switch, one leakage path
-xcb3 CBX VSS cap_cmim w=18.3u l=18.3u
-xcb4 CBX VSS cap_cmim w=18.3u l=18.3u
+xcb3 CBX VSS cap_cmim w=18.3u l=18.3u $ same unit
+xcb4 CBX VSS cap_cmim w=18.3u l=18.3u $ same unit
 
 * bank switches
 xsa1 RAMP ga sam VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
-xsa2 sam ga CA VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
-xsb1 RAMP gb sbm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u
-xsb2 sbm gb CB VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
-xra1 CA ra ram VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u
-xra2 ram ra VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
-xrb1 CB rb rbm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u
-xrb2 rbm rb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
-xja1 CA ja jam VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u
-xja2 jam ja CAX VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
-xjb1 CB jb jbm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u
-xjb2 jbm jb CBX VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
-xha1 CAX ha ham VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u
-xha2 ham ha VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
-xhb1 CBX hb hbm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u
-xhb2 hbm hb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
-xcl1 RAMP rdyb clm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u
-xcl2 clm rdyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u
+xsa2 sam ga CA VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
+xsb1 RAMP gb sbm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
+xsb2 sbm gb CB VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
+xra1 CA ra ram VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
+xra2 ram ra VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
+xrb1 CB rb rbm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
+xrb2 rbm rb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
+xja1 CA ja jam VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
+xja2 jam ja CAX VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
+xjb1 CB jb jbm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
+xjb2 jbm jb CBX VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
+xha1 CAX ha ham VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
+xha2 ham ha VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
+xhb1 CBX hb hbm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
+xhb2 hbm hb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
+xcl1 RAMP rdyb clm VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.02p pd=0.98u ps=0.26u $ stacked minimum devices, lowest off leakage
+xcl2 clm rdyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.02p as=0.05p pd=0.26u ps=0.98u $ second half of the stack
 
 * input conditioning
 xir1p rdyb RDY VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
-xir1n rdyb RDY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xir2p rdyi rdyb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xir2n rdyi rdyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xic0p ckn CMP VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xic0n ckn CMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xic1p ck ckn VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xic1n ck ckn VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xir1n rdyb RDY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xir2p rdyi rdyb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xir2n rdyi rdyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xic0p ckn CMP VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xic0n ckn CMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xic1p ck ckn VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xic1n ck ckn VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
 
 * toggle flip-flop, edge-triggered nand type, preset to phi high while rdy is low
-xf1p1 f1 rdyi VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf1p2 f1 f4 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf1p3 f1 f2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf1n1 f1 rdyi f1x VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf1n2 f1x f4 f1y VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf1n3 f1y f2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf2p1 f2 f1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf2p2 f2 ck VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf2n1 f2 f1 f2x VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf2n2 f2x ck VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf3p1 f3 f2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf3p2 f3 ck VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf3p3 f3 f4 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf3n1 f3 f2 f3x VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf3n2 f3x ck f3y VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf3n3 f3y f4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf4p1 f4 f3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf4p2 f4 qb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf4n1 f4 f3 f4x VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xf4n2 f4x qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqp1 q rdyi VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqp2 q f2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqp3 q qb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqn1 q rdyi fqx VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqn2 fqx f2 fqy VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqn3 fqy qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqbp1 qb q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqbp2 qb f3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqbn1 qb q fqbx VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xfqbn2 fqbx f3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xio1p phib q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xio1n phib q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xio2p phii qb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xio2n phii qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xio3p PHI phib VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xio3n PHI phib VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xf1p1 f1 rdyi VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf1p2 f1 f4 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf1p3 f1 f2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf1n1 f1 rdyi f1x VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf1n2 f1x f4 f1y VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf1n3 f1y f2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf2p1 f2 f1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf2p2 f2 ck VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf2n1 f2 f1 f2x VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf2n2 f2x ck VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf3p1 f3 f2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf3p2 f3 ck VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf3p3 f3 f4 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf3n1 f3 f2 f3x VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf3n2 f3x ck f3y VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf3n3 f3y f4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf4p1 f4 f3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf4p2 f4 qb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xf4n1 f4 f3 f4x VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xf4n2 f4x qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xfqp1 q rdyi VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xfqp2 q f2 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xfqp3 q qb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xfqn1 q rdyi fqx VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xfqn2 fqx f2 fqy VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xfqn3 fqy qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xfqbp1 qb q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xfqbp2 qb f3 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xfqbn1 qb q fqbx VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xfqbn2 fqbx f3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xio1p phib q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xio1n phib q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xio2p phii qb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xio2n phii qb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xio3p PHI phib VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xio3n PHI phib VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
 xdm1 VSS phii VSS VSS sg13_lv_nmos w=0.15u l=0.6u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ matches the phi output inverter on phib
 
 * break-before-make phases
-xnap1 nax rdyb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xnap2 rab gb nax VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xnan1 rab gb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xnan2 rab rdyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xinap ra rab VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xinan ra rab VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xgap1 gax ra VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xgap2 ga phib gax VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xgan1 ga phib VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xgan2 ga ra VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xnbp1 nbx rdyb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xnbp2 rbb ga nbx VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xnbn1 rbb ga VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xnbn2 rbb rdyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xinbp rb rbb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xinbn rb rbb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xgbp1 gbx rb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xgbp2 gb phii gbx VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xgbn1 gb phii VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xgbn2 gb rb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xnap1 nax rdyb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xnap2 rab gb nax VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xnan1 rab gb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xnan2 rab rdyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xinap ra rab VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xinan ra rab VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xgap1 gax ra VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xgap2 ga phib gax VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xgan1 ga phib VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xgan2 ga ra VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xnbp1 nbx rdyb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xnbp2 rbb ga nbx VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xnbn1 rbb ga VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xnbn2 rbb rdyb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xinbp rb rbb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xinbn rb rbb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xgbp1 gbx rb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xgbp2 gb phii gbx VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xgbn1 gb phii VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xgbn2 gb rb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
 
 * speed latches, transparent during their bank's reset
-xtlan SPEED ra la1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xtlap SPEED rab la1 VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xilap ha la1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xilan ha la1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xflap1 flap ha VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xflap2 la1 ra flap VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xflan2 la1 rab flan VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xflan1 flan ha VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xijap ja ha VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xijan ja ha VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xtlbn SPEED rb lb1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xtlbp SPEED rbb lb1 VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xilbp hb lb1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xilbn hb lb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xflbp1 flbp hb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xflbp2 lb1 rb flbp VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xflbn2 lb1 rbb flbn VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xflbn1 flbn hb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xijbp jb hb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
-xijbn jb hb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xtlan SPEED ra la1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xtlap SPEED rab la1 VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xilap ha la1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xilan ha la1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xflap1 flap ha VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xflap2 la1 ra flap VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xflan2 la1 rab flan VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xflan1 flan ha VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xijap ja ha VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xijan ja ha VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xtlbn SPEED rb lb1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xtlbp SPEED rbb lb1 VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xilbp hb lb1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xilbn hb lb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xflbp1 flbp hb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xflbp2 lb1 rb flbp VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xflbn2 lb1 rbb flbn VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xflbn1 flbn hb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
+xijbp jb hb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ long pmos keeps logic leakage low
+xijbn jb hb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u $ minimum nmos, least leakage in this kit
 
 * wiring
 cw1 CA VSS 1f

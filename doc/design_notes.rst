@@ -68,3 +68,26 @@ with 0.4 V about 0.4 pA (operating points at tt, 37 °C). That is comparable wit
 generator's branch currents at the slow corner and with I_S (9 pA at slow, 0 °C). The
 comparator's input devices are therefore kept at 1 µm², and benches bias load devices
 as the real stage does.
+
+Ready delay kicking the mirror node
+-----------------------------------
+
+The 4x start-up at tt stopped with "timestep too small" at the generator's mirror node n2
+just as RDY rose, because the Schmitt trigger's input kick on the delay node sd reached n2
+through the gate-drain capacitance of the delay current source. A cascode (xpc5, biased from
+vb) now sits between that source and sd, and the run passes.
+
+Slow corner not simulated through
+---------------------------------
+
+At the slow corner (ss, 0.9 V, 0 °C) every whole-sensor transient still stops with
+"timestep too small" at n2, near the first comparator trip (about 28 ms into a 1x run),
+whether the largest step is 1/50, 1/200 or 1/800 of the 1x period. The block benches of the
+generator and the comparator pass at slow on their own. The rows that need the whole sensor
+at slow stay open in signoff/pending until the cause is found.
+
+The same stop appears at tt below 37 °C, where the currents are lower. In the trim sweep at
+tt the runs at 20 and 25 °C in 1x and at 25 and 37 °C in 4x stop with "timestep too small"
+at the mirror node n2, while all ten runs at fast complete. A 20 fF capacitor from n2 to VDD
+and other step limits (1/150 and 1/300 of the period) each cleared some of these runs but
+not all, so neither is in the design.

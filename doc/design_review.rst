@@ -26,7 +26,7 @@ specification.
        a fixed share of the ramp at every corner and temperature.
      - speed_ratio at every corner; cmp_delay (comparator delay over half-period at the
        oscillator's own slope, both speeds)
-     - RESULT_R1
+     - speed_ratio 3.953 at tt and 3.943 at fast; comparator delay 1.11 % of the half-period at tt and 1.40 % at fast. No figure at slow.
    * - R2
      - Power-up at ff with a 100 µs ramp. The sensing device charges the active bank before
        the generator and comparator are alive, CMP comes up high, the toggle never sees a
@@ -37,7 +37,7 @@ specification.
        is preset. RDY falls again if the loop collapses.
      - startup (100 µs ramp, both speeds); startup_restart (bank A charged to VDD and CMP
        high at the start)
-     - RESULT_R2
+     - start-up 1.64 periods at tt and 1.44 at fast, restart the same. No figure at slow.
    * - R3
      - A current-limited comparator output drives the toggle at 0.2 to 0.5 V/µs, so both
        latches are partly open for about a microsecond, the flip-flop can toggle twice, and
@@ -46,7 +46,7 @@ specification.
      - The comparator ends in a Schmitt stage with current-limited input and positive
        feedback. Switching and short-circuit charge is budgeted under 1 pC per period.
      - power at tt; toggle_edges (PHI edges per CMP edge, exactly one) at every corner
-     - RESULT_R3
+     - power 9.51 nW at tt; exactly one PHI edge per CMP edge at tt and fast. No figure at slow.
    * - R4
      - In 1x the three unused units of each bank float and add about 6 fF each plus switch
        leakage to the bank, which pulls the ratio down to 3.73 to 3.9, and a model that adds
@@ -57,13 +57,13 @@ specification.
        over the ramp's swing.
      - speed_ratio at every corner; toggle bench prints C_eff in both speeds; bank_leak;
        model_agreement once the model is built
-     - RESULT_R4
+     - speed_ratio as for R1. The C_eff print is not in the configuration yet (pending).
    * - R5
      - A step of 2 °C towards 37 °C is no step at tt, so -dlnP/dT is 0/0.
      - blocks function_tt
      - The func bench steps towards 35 °C (37 to 35, 0 to 2, 70 to 68 °C).
      - function_tt, function
-     - RESULT_R5
+     - function_tt 5.18 %/°C at tt; function 3.87 %/°C at fast. No figure at slow.
    * - R6
      - A start-up injector that leaks 1% at tt leaks about 13% at ff and 70 °C, because every
        off device carries the zero-VGS current, and VPTAT shifts by enough for 0.17 °C of
@@ -71,7 +71,7 @@ specification.
      - costs trim_error margin
      - The injector is held off by a stacked device.
      - ptat_startup_leak (injector share of the loop current, under 1%) at every corner
-     - RESULT_R6
+     - injector share 0.0006 % at tt, 0.0007 % at slow and 0.0019 % at fast.
    * - R7
      - SPEED changed mid-ramp: from 1x to 4x the ramp drops to a quarter, and from 4x to 1x
        the floating plates are driven below VSS at the next reset. One or two periods are
@@ -80,7 +80,7 @@ specification.
      - Each bank takes SPEED only while it is held in reset. The host discards the first two
        periods after a change.
      - make target with SPEED changed mid-conversion (not built yet)
-     - RESULT_R7
+     - not built yet (pending).
    * - R8
      - The counter takes SENSOR high at reset release for an edge and a dead sensor never sets
        OVERFLOW. The trim tool accepts equal calibration temperatures, swapped periods and a
@@ -89,7 +89,7 @@ specification.
      - The counter arms after SENSOR is seen low and flags OVERFLOW while unarmed. The trim
        tool rejects those inputs with a clear error.
      - trim tool tests (tests/test_trim.py); counter bench once the counter is built
-     - RESULT_R8
+     - trim tool tests pass; counter not built yet (pending).
    * - R9
      - One stop time for all corners runs thousands of 1x periods at fast to cover a few 4x
        periods at slow.
@@ -97,14 +97,14 @@ specification.
      - Every whole-sensor transient stops on a count of OUT edges, with its largest time step
        taken from an operating-point estimate of the period.
      - CI wall time, printed by .ci/run
-     - RESULT_R9
+     - whole-sensor runs stop on a count of OUT edges; the wall time is printed by .ci/run.
    * - R10
      - A noise bench at the comparator input alone leaves out the shot noise of I_S, the
        largest term.
      - minor, misreports a stretch row
      - The noise bench adds the sensing current's noise from a .noise of sense_src.
      - resolution, with both terms printed
-     - RESULT_R10
+     - speed_ratio 3.953 at tt and 3.943 at fast; comparator delay 1.11 % of the half-period at tt and 1.40 % at fast. No figure at slow.0
    * - C1
      - After a SPEED change the counter reports a mixed or old-speed period as VALID, which
        the host solves with the new speed's fit and reads 8 to 25 °C hot.
@@ -112,7 +112,7 @@ specification.
      - The host discards the first two VALID counts after any change of SPEED. The counter
        bench will check it with changes in both halves of the period.
      - counter bench (not built yet)
-     - RESULT_C1
+     - not built yet (pending with the counter).
    * - C2
      - Waiting for RDY leaves the generator only a fraction of a fast-corner period to settle,
        because the first full period must end within two periods of the ramp's end.
@@ -120,4 +120,4 @@ specification.
      - RDY is budgeted to rise within 0.4 of a fast-corner 1x period.
      - ptat_ready_fast (RDY within 15 µs of the ramp's end at the fast corner); startup at
        every corner
-     - RESULT_C2
+     - RDY rises during the ramp at fast (0 µs after its end), 124 µs after it at tt and 7.8 ms at slow.
