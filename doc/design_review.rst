@@ -97,7 +97,7 @@ specification.
      - Every whole-sensor transient stops on a count of OUT edges, with its largest time step
        taken from an operating-point estimate of the period.
      - CI wall time, printed by .ci/run
-     - whole-sensor runs stop on a count of OUT edges; the wall time is printed by .ci/run.
+     - whole-sensor runs stop on a count of OUT edges; .ci/run took 1396 s of wall time on 8 cores.
    * - R10
      - A noise bench at the comparator input alone leaves out the shot noise of I_S, the
        largest term.

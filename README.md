@@ -55,9 +55,9 @@ The slow corner is ss, 0.9 V, 0 °C and the fast corner ff, 1.32 V, 70 °C.
 | cmp_delay (delay over half-period) | at most 2 % | 1.11 | 1.40 | no figure |
 | toggle_edges (PHI edges per CMP edge) | exactly 1 | 1 | 1 | no figure |
 
-The trim_error and line_sensitivity figures at fast come from `signoff sim signoff/ensign_therm.toml
-trim --corner tt,fast` (and `line`), on the schematic. The 1x period at tt is 919 µs and the
-4x period 3.63 ms. The model_agreement row and the counter's rows have no bench yet.
+The 1x period at tt is 919 µs and the 4x period 3.63 ms (func bench). The model_agreement
+row and the counter's rows have no bench yet. The whole of .ci/run, unit tests and
+`signoff run`, took 1396 s of wall time on the 8-core design machine.
 
 The rows that are not met, and the parts that are not built yet, are listed in
 signoff/pending with their reasons. At the slow corner every whole-sensor transient stops
