@@ -19,15 +19,20 @@ Self-cascode PTAT stack
 NMOS self-cascode stages of minimum devices gave a straight-line fit of VPTAT against
 absolute temperature with an intercept of 30% or more, because the short-channel and halo
 effects break the weak-inversion ratio law. VPTAT is taken instead from two stacked PMOS
-diodes with their bulks tied to their sources, whose geometries were swept until the
-intercept fell under 1%.
+diodes with their bulks tied to their sources. In the present generator the straight-line
+fit at tt has an intercept of about -4% of VPTAT at 37 °C (a standalone operating-point
+sweep, not part of the sign-off run); a two-point trim absorbs most of it, because an
+intercept acts as a 1/T term in the law.
 
 Start-up injector gated from an analog node
 -------------------------------------------
 
 The first start-up injector was gated from the ready detector's analog node, which does not
-reach VDD at the fast corner, and it leaked 2% of the loop current there. It is now gated from
-the full-swing RDY output through two stacked 2 µm PMOS devices, and leaks 0.22% at fast.
+reach VDD at the fast corner, and it leaked 2% of the loop current there (a standalone run
+of an earlier cut). The injector is now a zero-VGS source (s1) feeding n1 through the
+diode s2, and a sink of three loop copies (m5) takes its current over once the loop runs,
+so s2 is reverse biased. The ptat bench in `signoff run` reads a leak of 0.0006% at tt and
+0.0019% at fast.
 
 False second state from the default gmin
 ----------------------------------------
