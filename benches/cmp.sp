@@ -1,4 +1,7 @@
 comparator delay, offset and current in a relaxation loop
+* the blocks inside the drawn core, as schematics
+.include $ROOT/cells/sense_src.spice
+.include $ROOT/cells/comparator.spice
 
 * second-order gear loses the timestep at the regenerative edges
 .option maxord=1

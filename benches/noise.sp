@@ -1,4 +1,7 @@
 ensign-therm conversion noise, an estimate from .noise of the sensing current and the comparator
+* the blocks inside the drawn core, as schematics
+.include $ROOT/cells/sense_src.spice
+.include $ROOT/cells/comparator.spice
 
 * bench bias in place of the generator, whose own noise this estimate leaves out
 vdd vdd 0 {vdd}

@@ -53,31 +53,4 @@ xzn2 znm y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=
 xcn CMP z VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives about 10 fF in a few ns
 xcp CMP z VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice the nmos width for a balanced edge
 
-cw1 pb VSS 2f
-cw2 ns VSS 2f
-cw3 tail VSS 2f
-cw4 d1 VSS 2f
-cw5 a VSS 2f
-cw6 x VSS 2f
-cw7 w VSS 2f
-cw8 v VSS 2f
-cw9 sp VSS 2f
-cw10 sn VSS 2f
-cw11 y VSS 2f
-cw12 z VSS 2f
-cw13 nbm1 VSS 1f
-cw14 nbm2 VSS 1f
-cw15 npm1 VSS 1f
-cw16 npm2 VSS 1f
-cw17 nsm1 VSS 1f
-cw18 nsm2 VSS 1f
-cw19 d1m VSS 1f
-cw20 l1m VSS 1f
-cw21 n2m VSS 1f
-cw22 n3lm1 VSS 1f
-cw23 n3lm2 VSS 1f
-cw24 n4m VSS 1f
-cw25 nlm1 VSS 1f
-cw26 nlm2 VSS 1f
-cw27 znm VSS 1f
 .ends

@@ -1,5 +1,5 @@
-.subckt osc_core VDD VSS VPTAT VCAS RDY SPEED PHI
+.subckt osc_core VDD VSS VPTAT VCAS CMP GA GB RA RB JA JB HA HB CLR
 xsense VDD VSS VCAS RAMP ICMP sense_src
 xcmp VDD VSS RAMP VPTAT ICMP CMP comparator
-xpp VDD VSS RAMP CMP RDY SPEED PHI pingpong
+xbank VSS RAMP GA GB RA RB JA JB HA HB CLR cap_bank
 .ends

@@ -10,8 +10,4 @@ xr1 rmid VDD VDD VDD sg13_lv_pmos w=200u l=2u ng=20 ad=38p as=42p pd=420u ps=440
 xr2 rcas rmid rmid rmid sg13_lv_pmos w=200u l=2u ng=20 ad=38p as=42p pd=420u ps=440u $ replica of xs2
 xr3 ICMP VCAS rcas VDD sg13_lv_pmos w=2u l=1u ad=0.7p as=0.7p pd=4.7u ps=4.7u $ replica of xs3
 
-cw1 smid VSS 5f
-cw2 scas VSS 3f
-cw3 rmid VSS 5f
-cw4 rcas VSS 3f
 .ends

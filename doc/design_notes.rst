@@ -85,14 +85,164 @@ vb) now sits between that source and sd, and the run passes.
 Slow corner not simulated through
 ---------------------------------
 
-At the slow corner (ss, 0.9 V, 0 °C) every whole-sensor transient still stops with
-"timestep too small" at n2, near the first comparator trip (about 28 ms into a 1x run),
-whether the largest step is 1/50, 1/200 or 1/800 of the 1x period. The block benches of the
-generator and the comparator pass at slow on their own. The rows that need the whole sensor
-at slow stay open in signoff/pending until the cause is found.
+At the slow corner (ss, 0.9 V, 0 °C) whole-sensor transients stop with "timestep too
+small", and ngspice names the generator's mirror node n2 (once n1c) as the trouble node.
+The stops fall on the regenerative events of the run: the comparator's release from the
+high output state that it powers up in (about 1.17 ms into a 1x run), the ready Schmitt
+trigger (7.8 to 7.9 ms), the comparator's trips and releases (25, 78 and 87 ms), and once
+the supply ramp (49 µs). Every entry below was a standalone ngspice run of the whole
+sensor on the schematic, with the deck that benches/sensor.py writes, started after the
+split of the core into cap_bank and toggle. The list of cases was slow 0 °C in 1x and 4x,
+the same with mismatch seed 2, slow 2 °C in both speeds, tt 20, 25 and 44 °C in 1x, tt 25
+and 37 °C in 4x, and fast 70 °C in both speeds.
 
-The same stop appears at tt below 37 °C, where the currents are lower. In the trim sweep at
-tt the runs at 20 and 25 °C in 1x and at 25 and 37 °C in 4x stop with "timestep too small"
-at the mirror node n2, while all ten runs at fast complete. A 20 fF capacitor from n2 to VDD
-and other step limits (1/150 and 1/300 of the period) each cleared some of these runs but
-not all, so neither is in the design.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result on the list
+   * - abstol 1e-15 A, no estimator copy in the transient, counter flop on a constant
+       supply, largest step 1/800 of the 1x period at ss
+     - tt and fast complete. Slow 0 °C stops in both speeds (1x at 7.84 ms at n2).
+   * - as above with vntol 1e-7
+     - slow 0 °C 4x stops at 7.86 ms
+   * - abstol 1e-14
+     - tt and fast complete; every slow case stops (7.1 to 7.9 ms, one at 337 ms)
+   * - abstol 1e-13
+     - slow seed 2 completes in both speeds; slow seed 1 stops in both
+   * - abstol 1e-13 or 1e-14 with vntol 1e-8
+     - every slow case stops; tt 25 °C 4x stops at 0.4 ms
+   * - reltol 1e-5, itl4 100, gmin 1e-13 or 1e-14, rshunt 1e14, KLU
+     - each stops on the slow 1x case (at 1.17 or 7.8 ms)
+   * - ready Schmitt with 0.5 µm devices, with its feedback removed, or with 10 fF on rb
+     - first completes the slow 1x case, second stops at 66 ms, third at 1.17 ms
+   * - loop current raised fourfold (degeneration device d1 four times as wide)
+     - three of four slow func runs stop (49 µs, 1.7 ms, 26 ms)
+   * - further attempts at 1/1280 and 1/2000 of the period (benches/sensor.py)
+     - the func bench at slow still fails: 0 °C 1x stops at all three step sizes
+
+Removing blocks one at a time (the toggle, the core, the counter flop, or the toggle's
+RDY taken from a bench source) each let the slow 1x case pass the ready edge, so no single
+block carries the stop. Because the stops follow the regenerative events and move with the
+step sequence, the present conclusion is that the picoampere bias of the slow corner (I_S
+about 9 pA, a generator loop current of 4.5 pA) leaves high-impedance nodes that the solver
+cannot resolve while a fast edge elsewhere forces picosecond steps. The comparator's power-up
+in the wrong output state is also a defect of its own, because its release then depends on
+the bias coming up. Both wait on a rework of the comparator's output stage and the ready
+detector, and the slow corner's whole-sensor rows stay open in signoff/pending.
+
+Operating point of the sensing pair at ss
+-----------------------------------------
+
+The operating point of sense_src alone at ss and 0 °C did not converge (gmin and source
+stepping failed and ngspice fell back to a transient operating point, which read 154 pA
+against the 9.0 pA of a converged run) once its wire loads were removed for the layout, and
+a transient of the pair alone stopped with "timestep too small" at abstol 1e-15, and one at
+abstol 1e-14 aborted at tt and 0 °C after 273 ms. The time-step estimate of the whole-sensor
+benches therefore comes from a 120 ms transient of the pair that starts near its end state,
+at abstol 1e-13, averaged over its last 40 ms (8.97 pA at slow, 0.364 nA at tt, 7.49 nA at
+fast), and the whole-sensor transients use an abstol of a thousandth of I_S.
+
+Latch flips within one long step
+--------------------------------
+
+With reltol 5e-4 the 4x run at slow with the fourfold loop current toggled PHI back 71 µs
+after a comparator trip, while CMP, CK and RDY were steady, in a single 50 µs step. No input
+of the flip-flop moved, so the flip is the solver's, which landed the latch in its other
+state. With trtol 7 the tt 37 °C 1x run showed a second PHI edge 5 µs after its third trip,
+whose cause was not traced. The whole-sensor runs use reltol 2e-4 and trtol 3, which on
+the extracted core at tt and 37 °C moved the 1x period by 0.04% and the power by 0.2% from
+reltol 1e-4 and trtol 1 in half the time (57 s against 155 s, standalone runs of the same
+deck). A spurious flip shows as a second PHI edge, a duty cycle far from 50% or a wrong
+period, which the toggle_edges, lowv and trim rows would report.
+
+Generator loop gain from the cell itself
+----------------------------------------
+
+The loop-gain bench used to break the loop in a hand copy of ptat_gen that had drifted from
+the cell. benches/ptat.py now copies ptat_gen from the netlist that signoff supplies, moves
+the gates of the ratio devices (xm2a, xm2b) to a port of their own and drives that port at
+the cell's own n1 from the end of the start-up transient. The moved gates' load is put back
+on the copy's n1, because the gain peaks at 45 kHz at tt and 1.1 kHz at slow and reads
+0.4 dB high without it. The old bench's constant load sources also forced ngspice's
+transient fallback at slow, so every bench source now ramps from 0 V with the supply. The
+schematic reads -4.26, -3.94 and -4.68 dB at tt, slow and fast (signoff sim of the ptat
+bench), against -3.72 and -3.43 dB from the old copy.
+
+Generator under mismatch at slow
+--------------------------------
+
+The ptat bench on 10 fixed-seed mismatch samples at slow (signoff sim with samples, the
+schematic) settles in 989 to 5006 µs, against 383 µs at the nominal point and the 500 µs of
+the ptat_startup row. RDY does not rise within 12 ms in 4 samples, the loop gain runs from
+-4.85 to -2.68 dB with 3 of 8 samples above -3 dB, 2 samples print no loop gain because
+the copy's operating point needed the transient fallback, and in one sample the start-up
+injector still carries 47% of the loop current at 12 ms. The leakage-set loop current of
+4.5 pA leaves the generator with no margin against mismatch at the slow corner. It is
+listed in signoff/pending until the generator's current is no longer set by a zero-VGS
+device.
+
+Bank switch leakage over its budget
+-----------------------------------
+
+The bank bench (cap_bank and toggle with a real sense_src and a bench comparator, on the
+schematic) reads the channel current of the off switches on RAMP and on the ramping bank
+as 1.40% of I_S at tt and 3.42% at fast, against the 1% budget, and 0.12% at slow in 1x.
+C_eff is 506.5 fF in 1x and 2019 fF in 4x at tt, banks A and B agree within 0.002%, and the
+ratio is 3.99 at tt and fast. The minimum-length stacks still leak at 0.3 V of drain bias
+while I_S is only 0.36 nA, so the bank_leak row is open. At slow the bench's 4x run stops
+with "timestep too small" at 141.8 ms, at the second swap.
+
+Crossings
+---------
+
+Each block bench was run once outside CI at the crossings of the ranges (schematic; the
+passives against the transistors in copies of signoff's decks with their .lib lines
+edited):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow
+     - fast at 0.9 V
+     - ss MOS with bcs R and C
+     - ff MOS with wcs R and C
+   * - ptat
+     - -3.94 dB, settles in 383 µs, RDY at 7772 µs
+     - -4.66 dB, settles at once, leak 0.0099%
+     - -3.93 dB, settles in 451 µs, RDY at 6418 µs
+     - -4.68 dB, settles at once
+   * - cmp
+     - stops with "timestep too small" at 1.593 ms
+     - delay 1.13% (1x) and 0.56% (4x) of the half-period
+     - 0.93% and 0.36%
+     - 0.84% and 0.31%
+   * - noise
+     - no figure within signoff's 5 minutes
+     - 0.0280 °C rms (sensing 0.0166, comparator 0.0226)
+     - no figure within 600 s
+     - 0.0280 °C rms
+   * - bank
+     - 1x completes, 4x stops at 141.8 ms
+     - ratio 3.993, match 0.0006%, leak 3.42%
+     - not run, because slow does not complete
+     - ratio 3.993, leak 3.41%
+
+The generator holds its rows at every crossing. The comparator and noise benches, like the
+whole sensor, do not finish at the slow corner itself, and the bank leakage misses its
+budget at every fast crossing. These cases stay listed in signoff/pending.
+
+Drawn core
+----------
+
+osc_core is drawn by layout/osc_core.py in 119.2 by 84.0 µm (10,013 µm²), with the 24
+capacitor units (8 active, 16 dummies) over the transistors. signoff run of
+signoff/osc_core.toml gives zero DRC errors, an LVS match and 984.8 fF of extracted wiring.
+The 1x plates carry 28.6 fF (CA) and 25.9 fF (CB) of routing, far above the 0.5% of C that
+the plan allowed, and the core's speed ratio came out at 3.825 at tt. A Metal4 plate of
+about 95 fF on each bank's 4x plates (CAX, CBX), sized from the extraction and placed under
+the VSS sheet over the sensing rows, compensates it, and core_speed_ratio now reads 3.987,
+4.012 and 4.004 at tt, slow and fast. The comparator's inner nodes carry 14 to 33 fF each
+against the 2 fF of the schematic estimate.

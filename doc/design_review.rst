@@ -5,7 +5,8 @@ The plan was read against the specification before design work, with hand calcul
 and each fault below was shown with a concrete failing case. The table keeps the case, its severity,
 the fix taken into the design, the test or run that covers it and that test's result in the
 schematic runs of this release. C1 and C2 came from a second reading of the plan and the
-specification.
+specification, R11 to R16 from a reading of the first circuit with CI run on a clean clone,
+and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +122,80 @@ specification.
      - ptat_ready_fast (RDY within 15 µs of the ramp's end at the fast corner); startup at
        every corner
      - RDY rises during the ramp at fast (0 µs after its end), 124 µs after it at tt and 7.8 ms at slow.
+   * - R11
+     - Whole-sensor transients stop with "timestep too small" at regenerative edges, and
+       whether a run stops depends on the step sequence (tt 44 °C 1x, tt 20 and 25 °C 1x,
+       tt 25 and 37 °C 4x, slow 0 °C in both speeds, every lowv sample at slow).
+     - blocks every slow row
+     - The estimator copy of sense_src left the transients (the step now comes from a
+       separate run of the pair), the counter flop sits on a constant supply, abstol is a
+       thousandth of I_S, the largest step is 1/800 of the 1x period at ss and 1/200
+       elsewhere, and a stopped run is repeated once at 1/1.6 of the step. The stops at slow
+       remain (design notes, "Slow corner not simulated through").
+     - every whole-sensor bench at tt, slow and fast; make sweep
+     - @R11@
+   * - R12
+     - make demo stops at tt because 4 of its 10 runs stop.
+     - blocks the main job
+     - as R11
+     - make demo at tt on a clean clone
+     - @R12@
+   * - R13
+     - The loop-gain bench breaks the loop in a hand copy of ptat_gen that has drifted from
+       the cell, and its operating point converged only through the transient fallback.
+     - the printed loop gain is not the cell's
+     - benches/ptat.py cuts the loop in a copy of the cell's own netlist as signoff supplies
+       it, and fails when an operating point needs the transient fallback or the copy's
+       operating point differs from the cell's.
+     - ptat_loop_gain at every corner; the ptat bench on 10 mismatch samples at slow
+     - @R13@
+   * - R14
+     - The generator's loop current is set by a zero-VGS device (4.5 pA at slow and 0 °C),
+       so its margins at slow are thin.
+     - thin margins on ptat_startup and ptat_loop_gain
+     - The margins over mismatch were measured. A fourfold loop current did not cure the
+       solver stops at slow (design notes), so the current is unchanged.
+     - ptat bench on 10 mismatch samples at slow
+     - @R14@
+   * - R15
+     - No bench measures C_eff per bank or the off-switch leakage.
+     - blocks model_agreement
+     - benches/bank.sp runs cap_bank and toggle alone with a real sense_src and a bench
+       comparator, and prints C_eff of each bank in both speeds and the leakage share.
+     - bank_leak, bank_match and bank_ratio at every corner
+     - @R15@
+   * - R16
+     - The bench-measurement tests skip when ngspice is missing.
+     - minor
+     - The tests that run ngspice fail when it is missing.
+     - the unit tests in CI
+     - tests/test_sensor.py asserts that ngspice is on the path before each deck test.
+   * - R17
+     - C_eff and t_d taken from the bare schematics miss the wiring of the extracted core.
+     - blocks model_agreement
+     - Measure both on the extracted osc_core with the schematic toggle.
+     - model_agreement
+     - open: the model is not built yet.
+   * - R18
+     - A command bench gets the extracted core only if osc_core is in its cell list, and the
+       old sweep script included cells/osc_core.spice itself.
+     - false pass of trim_error and line_sensitivity
+     - Every whole-sensor bench is a command bench whose cell list names osc_core, and no
+       deck or script includes cells/osc_core.spice.
+     - trim and line on the extracted core
+     - @R18@
+   * - R19
+     - A core bench that drives the nine gate lines from PWL sources clocks nothing.
+     - core_speed_ratio hollow
+     - benches/core.sp closes the loop through CMP and the schematic toggle, with VPTAT,
+       VCAS, RDY and SPEED from bench sources through real impedances.
+     - core_speed_ratio; the layout fault
+     - @R19@
+   * - R20
+     - The restart preset and the CMP probe reach into xdut.xcore, which the extracted netlist
+       flattens.
+     - blocks startup_restart and toggle_edges
+     - The whole-sensor decks instantiate ptat_gen, osc_core, toggle and out_buf at their own
+       top level, preset bank A at xcore.xbank.ca and probe CMP and PHI on top-level nets.
+     - startup, startup_restart, speed_ratio and toggle_edges
+     - @R20@

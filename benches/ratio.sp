@@ -1,103 +1,0 @@
-ensign-therm whole sensor, ratio of the 4x period to the 1x period
-.include $ROOT/cells/osc_core.spice
-.include $ROOT/cells/ensign_therm.spice
-
-.param speed_level=0
-xdut vdd 0 speed out ensign_therm
-* supply ramp in ten steps, so the solver cannot stride across it
-vsup vdd 0 pwl(0 0 10u {0.1*vdd} 20u {0.2*vdd} 30u {0.3*vdd} 40u {0.4*vdd} 50u {0.5*vdd} 60u {0.6*vdd} 70u {0.7*vdd} 80u {0.8*vdd} 90u {0.9*vdd} 100u {vdd})
-vspeed speed_src 0 {speed_level}
-rspeed speed_src speed 10k
-cspeed speed 0 5f
-
-* counter input and wire, on a supply of their own
-vcounter counter_vdd 0 pwl(0 0 10u {0.1*vdd} 20u {0.2*vdd} 30u {0.3*vdd} 40u {0.4*vdd} 50u {0.5*vdd} 60u {0.6*vdd} 70u {0.7*vdd} 80u {0.8*vdd} 90u {0.9*vdd} 100u {vdd})
-xload load_q load_qn 0 out counter_vdd counter_vdd 0 sg13g2_dfrbp_1
-cwire out 0 20f
-
-* period estimate for the time step
-vest est_vdd 0 {vdd}
-vest_cas est_cas 0 {vdd-0.42}
-xest est_vdd 0 est_cas est_isns est_icmp sense_src
-vest_isns est_isns 0 0.15
-vest_icmp est_icmp 0 0.15
-btemp temp_node 0 v='temper'
-
-.control
-set num_threads=1
-save v(out) v(temp_node) v(est_vdd) vest_isns#branch v(xdut.phi) v(xdut.xcore.cmp)
-op
-let temp_start = v(temp_node)
-let half_level = v(est_vdd)/2
-let estimate_1x = 2*0.505e-12*0.3*(v(temp_node)+273.15)/310.15/i(vest_isns)
-set estimate_1x = "$&estimate_1x"
-set half = "$&half_level"
-set tval = "$&temp_start"
-destroy all
-setplot const
-let periods = vector(2)
-let edge_ratios = vector(2)
-let fail_count = 0
-
-foreach speed 0 1
-    let speed_volts = $speed*2*$half
-    set speed_volts = "$&speed_volts"
-    alterparam speed_level = $speed_volts
-    reset
-    let tstep = $estimate_1x/200
-    let tstop = 100e-6 + 30*(1+3*$speed)*$estimate_1x
-    set tstep = "$&tstep"
-    set tstop = "$&tstop"
-    stop when v(out) < $half
-    tran $tstep $tstop uic
-    repeat 3
-      delete all
-      stop when v(out) > $half
-      resume
-      delete all
-      stop when v(out) < $half
-      resume
-    end
-    delete all
-    let edge_2 = -1
-    let edge_3 = -1
-    meas tran edge_2 when v(out)=$half rise=2
-    meas tran edge_3 when v(out)=$half rise=3
-    * toggle check: PHI edges per rising CMP edge after the supply ramp
-    let samples = length(time)
-    let late = time[1,samples-1] gt 100e-6
-    let cmp_high = v(xdut.xcore.cmp) gt $half
-    let phi_high = v(xdut.phi) gt $half
-    let cmp_rises = mean(((cmp_high[1,samples-1] - cmp_high[0,samples-2]) gt 0.5)*late)*(samples-1)
-    let phi_edges = mean((abs(phi_high[1,samples-1] - phi_high[0,samples-2]) gt 0.5)*late)*(samples-1)
-    if cmp_rises > 0
-      let const.edge_ratios[$speed] = phi_edges/cmp_rises
-    end
-    if edge_2 > 0 and edge_3 > edge_2
-      let const.periods[$speed] = (edge_3 - edge_2)
-      let period_us = 1e6*(edge_3 - edge_2)
-      echo "period_us_speed$speed = $&period_us"
-    else
-      echo "error: no oscillation at speed $speed"
-      let const.fail_count = const.fail_count + 1
-    end
-    destroy all
-end
-
-if fail_count = 0
-  let speed_ratio = periods[1]/periods[0]
-  echo "speed_ratio = $&speed_ratio"
-end
-if edge_ratios[0] > 0 and edge_ratios[1] > 0
-  let edges_1x = edge_ratios[0]
-  let edges_4x = edge_ratios[1]
-  echo "edges_1x = $&edges_1x"
-  echo "edges_4x = $&edges_4x"
-  let edges_per_cmp = edges_1x
-  if abs(edges_4x - 1) > abs(edges_1x - 1)
-    let edges_per_cmp = edges_4x
-  end
-  echo "edges_per_cmp = $&edges_per_cmp"
-end
-.endc
-.end

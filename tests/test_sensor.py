@@ -1,0 +1,345 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import sensor  # noqa: E402
+from ensign_trim import KELVIN, Trim  # noqa: E402
+
+LAW = Trim(math.log(4.0e12), 5400.0)
+STANDIN = ROOT / "tests" / "cases" / "decks" / "sensor_standin.spice"
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def law_period(temp_c):
+    return float(LAW.period(temp_c + KELVIN))
+
+
+def square_wave(period, duty, start, stop, high_first=True, vdd=1.2, points=20000):
+    """A sampled square wave with finite edges, first edge at start."""
+    time = np.linspace(0.0, stop, points)
+    phase = np.clip((time - start) / period, 0.0, None)
+    fraction = phase - np.floor(phase)
+    high = fraction < duty if high_first else fraction >= 1 - duty
+    out = np.where(time < start, 0.0 if high_first else vdd, np.where(high, vdd, 0.0))
+    return time, out
+
+
+def wave_of(time, out, cmp=None, phi=None, supply=None):
+    zeros = np.zeros_like(time)
+    return sensor.Wave(time, out, zeros if cmp is None else cmp, zeros if phi is None else phi,
+                       zeros if supply is None else supply)
+
+
+# measurements
+
+@pytest.mark.parametrize("duty", [0.4, 0.5, 0.62])
+@pytest.mark.parametrize("high_first", [True, False])
+def test_period_and_duty_known(duty, high_first):
+    time, out = square_wave(300e-6, duty, 130e-6, 1.2e-3, high_first)
+    period, measured = sensor.period_and_duty(wave_of(time, out), 0.6)
+    assert period == pytest.approx(300e-6, rel=2e-3)
+    assert measured == pytest.approx(100 * duty, abs=0.3)
+
+
+def test_edges_before_the_ramp_end_are_ignored():
+    time, out = square_wave(40e-6, 0.5, 10e-6, 400e-6)
+    wave = wave_of(time, out)
+    first = sensor.crossings(time, out, 0.6, sensor.RAMP_END)[0][0]
+    assert first > sensor.RAMP_END
+    assert sensor.period_and_duty(wave, 0.6)[0] == pytest.approx(40e-6, rel=2e-3)
+
+
+def test_crossing_direction_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 1.0, 0.0])
+    assert sensor.crossings(time, value, 0.25) == [(0.25, 1), (2.75, -1)]
+
+
+def test_too_few_edges_fail():
+    time, out = square_wave(1e-3, 0.5, 130e-6, 1.0e-3)
+    with pytest.raises(sensor.BenchError, match="3 needed"):
+        sensor.period_and_duty(wave_of(time, out), 0.6)
+    with pytest.raises(sensor.BenchError):
+        sensor.period_and_duty(wave_of(time, np.zeros_like(time)), 0.6)
+
+
+@pytest.mark.parametrize("current,vdd", [(10e-9, 1.2), (20e-9, 0.9)])
+def test_supply_power_known(current, vdd):
+    time = np.linspace(0, 1e-3, 101)
+    supply = np.full_like(time, -current)
+    power = sensor.supply_power(wave_of(time, time, supply=supply), vdd, 0.2e-3, 0.8e-3)
+    assert power == pytest.approx(current * vdd, rel=1e-9)
+    with pytest.raises(sensor.BenchError):
+        sensor.supply_power(wave_of(time, time, supply=-supply), vdd, 0.2e-3, 0.8e-3)
+
+
+@pytest.mark.parametrize("start", [130e-6, 260e-6])
+def test_first_period_end_known(start):
+    time, out = square_wave(300e-6, 0.5, start, 2e-3)
+    first, expected = sensor.first_period_end(wave_of(time, out), 0.6)
+    assert expected == pytest.approx(300e-6, rel=2e-3)
+    assert first == pytest.approx((start + 300e-6 - sensor.RAMP_END) / 300e-6, abs=0.01)
+
+
+@pytest.mark.parametrize("pulses,ratio", [(1, 1.0), (2, 0.5)])
+def test_edges_per_rise(pulses, ratio):
+    time, phi = square_wave(200e-6, 0.5, 130e-6, 1.0e-3)
+    _, cmp = square_wave(100e-6 / pulses, 0.2, 125e-6, 1.0e-3)
+    wave = wave_of(time, phi, cmp=cmp, phi=phi)
+    assert sensor.edges_per_rise(wave, 0.6) == pytest.approx(ratio, abs=0.1)
+    with pytest.raises(sensor.BenchError):
+        sensor.edges_per_rise(wave_of(time, phi, phi=phi), 0.6)
+
+
+def test_read_wave(tmp_path):
+    good = tmp_path / "good.txt"
+    rows = [[t, 0.1, t, 0.2, t, 0.3, t, -1e-9] for t in (0.0, 1e-6, 2e-6)]
+    np.savetxt(good, rows)
+    wave = sensor.read_wave(good)
+    assert wave.supply[0] == pytest.approx(-1e-9)
+    assert wave.phi[1] == pytest.approx(0.3)
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1 0 0.2\n1e-6 abc 1e-6 0.2\n")
+    short = tmp_path / "short.txt"
+    np.savetxt(short, [row[:6] for row in rows])
+    backwards = tmp_path / "backwards.txt"
+    np.savetxt(backwards, rows[::-1])
+    repeated = tmp_path / "repeated.txt"
+    np.savetxt(repeated, [rows[0], rows[1], rows[1], rows[2]])
+    assert len(sensor.read_wave(repeated).time) == 4
+    for path in (garbled, short, backwards, tmp_path / "missing.txt"):
+        with pytest.raises(sensor.BenchError):
+            sensor.read_wave(path)
+
+
+def test_log_and_current_parsing():
+    with pytest.raises(sensor.BenchError, match="timestep"):
+        sensor.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-3", "run")
+    with pytest.raises(sensor.BenchError, match="aborted"):
+        sensor.check_log("tran simulation(s) aborted\n", "run")
+    sensor.check_log("Note: run starting\n", "run")
+    assert sensor.parse_current("isns_amps = 3.6e-10\n") == pytest.approx(3.6e-10)
+    for bad in ("", "isns_amps = abc\n", "isns_amps = -1e-10\n",
+                "isns_amps = 1e-10\nisns_amps = 2e-10\n"):
+        with pytest.raises(sensor.BenchError):
+            sensor.parse_current(bad)
+
+
+def test_temperature_coefficient_and_step():
+    assert sensor.temp_coefficient(law_period(37), law_period(35), 37, 35) == pytest.approx(
+        -100 * (math.log(law_period(37)) - math.log(law_period(35))) / 2)
+    rate = sensor.temp_coefficient(1.0, math.exp(0.1), 37.0, 35.0)
+    assert rate == pytest.approx(5.0)
+    assert sensor.temp_coefficient(math.exp(0.1), 1.0, 0.0, 2.0) == pytest.approx(5.0)
+    assert [sensor.step_towards_35(t) for t in (0.0, 37.0, 70.0)] == [2.0, 35.0, 68.0]
+
+
+# benches on a stand-in runner
+
+class FakeRunner:
+    def __init__(self, periods):
+        self.periods = periods
+
+    def period(self, point):
+        return self.periods(point)
+
+    def map(self, function, points):
+        return {point: function(point) for point in points}
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("rates", [(0.03, 0.05), (0.05, 0.03)])
+def test_func_takes_worse_speed(capsys, rates):
+    def periods(point):
+        return (1 + 3 * point.speed) * 1e-3 * math.exp(-rates[point.speed] * (point.temp - 37))
+
+    sensor.bench_func(FakeRunner(periods), 37.0, 1.2)
+    printed = figures(capsys.readouterr().out)
+    assert printed["tc_pct_per_c"] == pytest.approx(3.0, abs=1e-6)
+    assert printed["tc_1x"] == pytest.approx(100 * rates[0], abs=1e-6)
+
+
+def test_trim_bench_known_law(capsys):
+    sensor.bench_trim(FakeRunner(lambda point: law_period(point.temp)), 37.0, 1.2)
+    assert figures(capsys.readouterr().out)["err_max_c"] < 1e-3
+
+
+def test_line_bench_reads_supply(capsys):
+    def periods(point):
+        return law_period(point.temp + 2.0 * (point.vdd - 1.2) * (point.temp == 37.0))
+
+    sensor.bench_line(FakeRunner(periods), 37.0, 1.2)
+    assert figures(capsys.readouterr().out)["sens_c_per_v"] == pytest.approx(2.0, abs=0.01)
+
+
+# trim arithmetic
+
+def test_trim_errors_known_answer():
+    temps = (20.0, 25.0, 37.0, 50.0, 60.0)
+    periods = {temp: law_period(temp) for temp in temps}
+    assert max(sensor.trim_errors(periods).values()) < 1e-6
+
+    # a period 5.5 % short at 37 C reads about 1 C hot
+    periods[37.0] *= 0.945
+    errors = sensor.trim_errors(periods)
+    assert 0.5 < errors[37.0] < 2.0
+    assert errors[20.0] < 1e-6 and errors[60.0] < 1e-6
+
+
+def test_trim_errors_worst_in_both_orders():
+    temps = (20.0, 25.0, 37.0, 50.0, 60.0)
+    first = {temp: law_period(temp) for temp in temps}
+    second = dict(first)
+    first[20.0] *= 1.02
+    first[60.0] *= 1.06
+    second[20.0] *= 1.06
+    second[60.0] *= 1.02
+    worst_first = max(sensor.trim_errors(first).values())
+    worst_second = max(sensor.trim_errors(second).values())
+    assert worst_first == pytest.approx(sensor.trim_errors(first)[60.0])
+    assert worst_second == pytest.approx(sensor.trim_errors(second)[20.0])
+    assert worst_first > 0.5 and worst_second > 0.5
+
+
+def test_line_spread():
+    cal = {25.0: law_period(25.0), 50.0: law_period(50.0)}
+    flat = {vdd: law_period(37.0) for vdd in sensor.LINE_SUPPLIES}
+    spread, readings = sensor.line_spread(cal, flat)
+    assert spread < 1e-6
+    assert all(reading == pytest.approx(37.0, abs=1e-6) for reading in readings.values())
+
+    rising = {vdd: law_period(37.0 + (vdd - 0.9)) for vdd in sensor.LINE_SUPPLIES}
+    falling = {vdd: law_period(37.0 - (vdd - 0.9)) for vdd in sensor.LINE_SUPPLIES}
+    for periods in (rising, falling):
+        spread, _ = sensor.line_spread(cal, periods)
+        assert spread == pytest.approx(0.42, abs=1e-6)
+
+
+def test_missing_period_fails():
+    with pytest.raises(KeyError):
+        sensor.trim_errors({temp: law_period(temp) for temp in (20.0, 25.0, 50.0, 60.0)})
+
+
+def test_corner_header_replaces_temperature_and_supply():
+    text = "* tt\n.lib models mos_tt\n.temp 37\n.param vdd=1.2\n"
+    out = sensor.corner_header(text, 60.0, 0.9)
+    assert ".temp 37" not in out and ".param vdd=1.2" not in out
+    assert out.endswith(".temp 60\n.param vdd=0.9")
+
+
+# the decks themselves, in ngspice, on the stand-ins
+
+def standin_runner(tmp_path, params=""):
+    assert shutil.which("ngspice"), "ngspice is needed for the deck tests"
+    header = "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_tt",
+        f".lib {MODELS}/cornerCAP.lib cap_typ",
+        ".option gmin=1e-15 reltol=1e-4",
+        ".temp 37", ".param vdd=1.2",
+    ])
+    netlist = tmp_path / "standin.spice"
+    netlist.write_text(f".include {STANDIN}\n{params}\n")
+    spiceinit = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    runner = sensor.Runner(tmp_path, header, str(netlist), "tt", workers=1)
+    original = runner.ngspice
+
+    def ngspice(deck, name):
+        (tmp_path / name).mkdir(parents=True, exist_ok=True)
+        shutil.copy(spiceinit, tmp_path / name / ".spiceinit")
+        return original(deck, name)
+
+    runner.ngspice = ngspice
+    return runner
+
+
+@pytest.fixture(autouse=True)
+def kit_environment(monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("speed,ratio", [(0, 1), (1, 4)])
+def test_deck_period_on_standin(tmp_path, speed, ratio):
+    runner = standin_runner(tmp_path, ".param standin_duty=0.4")
+    wave = runner.simulate(sensor.Point(37.0, 1.2, speed))
+    period, duty = sensor.period_and_duty(wave, 0.6)
+    assert period == pytest.approx(300e-6 * ratio, rel=5e-3)
+    assert duty == pytest.approx(40.0, abs=0.5)
+    assert sensor.edges_per_rise(wave, 0.6) == pytest.approx(1.0, abs=0.2)
+
+
+def test_deck_startup_and_restart_preset(tmp_path):
+    runner = standin_runner(tmp_path)
+    wave = runner.simulate(sensor.Point(37.0, 1.2, 0, restart=True), sensor.STARTUP_CROSSINGS)
+    first, expected = sensor.first_period_end(wave, 0.6)
+    assert expected == pytest.approx(300e-6, rel=5e-3)
+    assert first == pytest.approx((130e-6 + 300e-6 - 100e-6) / 300e-6, abs=0.02)
+    deck = (tmp_path / "t37_v1p2_s0_restart" / "run.sp").read_text()
+    assert ".ic v(xcore.xbank.ca)=1.2 v(cmp)=1.2" in deck
+
+
+def test_deck_dead_sensor_fails(tmp_path):
+    runner = standin_runner(tmp_path, ".param standin_alive=0")
+    wave = runner.simulate(sensor.Point(37.0, 1.2, 0))
+    with pytest.raises(sensor.BenchError):
+        sensor.period_and_duty(wave, 0.6)
+
+
+def test_stopped_run_is_repeated_with_a_smaller_step(tmp_path):
+    runner = sensor.Runner(tmp_path, "", "netlist.spice", "tt", workers=1)
+    runner.estimate = lambda point: (40e-3, 9e-12)
+    decks = []
+
+    def ngspice(deck, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise sensor.BenchError("ngspice failed at run: timestep too small")
+        path = tmp_path / name
+        path.mkdir()
+        time, out = square_wave(40e-3, 0.5, 10e-3, 100e-3, points=2000)
+        np.savetxt(path / "wave.txt", [[t, v, t, v, t, v, t, -1e-9] for t, v in zip(time, out)])
+        return path, ""
+
+    runner.ngspice = ngspice
+    wave = runner.simulate(sensor.Point(0.0, 0.9, 0))
+    assert sensor.period_and_duty(wave, 0.45)[0] == pytest.approx(40e-3, rel=1e-3)
+    steps = [float(deck.split("tran ")[1].split()[0]) for deck in decks]
+    assert steps == pytest.approx([40e-3 / 200, 40e-3 / 320], rel=1e-3)
+    assert "abstol=9e-15" in decks[0]
+    assert runner.retries[sensor.Point(0.0, 0.9, 0)] == 1
+
+
+def test_run_that_stops_at_every_step_fails(tmp_path):
+    runner = sensor.Runner(tmp_path, "", "netlist.spice", "tt", workers=1)
+    runner.estimate = lambda point: (1e-3, 3.6e-10)
+
+    def ngspice(deck, name):
+        raise sensor.BenchError("ngspice failed at run: timestep too small")
+
+    runner.ngspice = ngspice
+    with pytest.raises(sensor.BenchError, match="every step size"):
+        runner.simulate(sensor.Point(37.0, 1.2, 1))
+
+
+def test_bank_node_follows_the_view():
+    schematic = ".subckt osc_core VDD VSS\nxbank VSS RAMP GA cap_bank\n.ends\n"
+    extracted = ".subckt osc_core VDD VSS\nX6 xbank_ca VSS cap_cmim l=18.3u w=18.3u\n.ends\n"
+    assert sensor.bank_node(schematic) == "xcore.xbank.ca"
+    assert sensor.bank_node(extracted) == "xcore.xbank_ca"
+    for bad in ("", ".subckt toggle A\n.ends\n", ".subckt osc_core A\nr1 a b 1\n.ends\n"):
+        with pytest.raises(sensor.BenchError):
+            sensor.bank_node(bad)
