@@ -106,7 +106,7 @@ wrdata wave.txt v(out) v(cmp) v(phi) i(vsup)
 .end
 """
 
-FAILURES = ("timestep too small", "aborted", "error:", "singular matrix")
+FAILURES = ("timestep too small", "aborted", "error:", "singular matrix", "non-existent node")
 
 
 class BenchError(RuntimeError):

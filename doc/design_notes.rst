@@ -245,4 +245,8 @@ the plan allowed, and the core's speed ratio came out at 3.825 at tt. A Metal4 p
 about 95 fF on each bank's 4x plates (CAX, CBX), sized from the extraction and placed under
 the VSS sheet over the sensing rows, compensates it, and core_speed_ratio now reads 3.987,
 4.012 and 4.004 at tt, slow and fast. The comparator's inner nodes carry 14 to 33 fF each
-against the 2 fF of the schematic estimate.
+against the 2 fF of the schematic estimate. The core bench (benches/core.sp) keeps its
+period-estimate copy of sense_src in the transient and runs at the default abstol, because
+at slow the run with abstol 1e-15 and the copy switched off stopped in its first ramp and
+only the run with the copy live completed; signoff notes that the bench's operating point
+needs ngspice's transient fallback.

@@ -27,7 +27,9 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        a fixed share of the ramp at every corner and temperature.
      - speed_ratio at every corner; cmp_delay (comparator delay over half-period at the
        oscillator's own slope, both speeds)
-     - speed_ratio 3.953 at tt and 3.943 at fast; comparator delay 1.11 % of the half-period at tt and 1.40 % at fast. No figure at slow.
+     - speed_ratio 3.993 at tt, 3.972 at fast and 4.004 at slow on the extracted core;
+       comparator delay 0.80 % of the half-period at tt and 0.99 % at fast. The comparator
+       bench stops at slow.
    * - R2
      - Power-up at ff with a 100 µs ramp. The sensing device charges the active bank before
        the generator and comparator are alive, CMP comes up high, the toggle never sees a
@@ -38,7 +40,8 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        is preset. RDY falls again if the loop collapses.
      - startup (100 µs ramp, both speeds); startup_restart (bank A charged to VDD and CMP
        high at the start)
-     - start-up 1.64 periods at tt and 1.44 at fast, restart the same. No figure at slow.
+     - start-up 1.66 periods at tt and 1.22 at fast, restart the same, on the extracted
+       core. The slow runs stop with "timestep too small".
    * - R3
      - A current-limited comparator output drives the toggle at 0.2 to 0.5 V/µs, so both
        latches are partly open for about a microsecond, the flip-flop can toggle twice, and
@@ -47,7 +50,9 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
      - The comparator ends in a Schmitt stage with current-limited input and positive
        feedback. Switching and short-circuit charge is budgeted under 1 pC per period.
      - power at tt; toggle_edges (PHI edges per CMP edge, exactly one) at every corner
-     - power 9.51 nW at tt; exactly one PHI edge per CMP edge at tt and fast. No figure at slow.
+     - power 16.3 nW at tt on the extracted core; exactly one PHI edge per CMP edge at tt,
+       fast and slow. One lowv sample at slow shows a second PHI edge soon after a trip
+       (listed in signoff/pending).
    * - R4
      - In 1x the three unused units of each bank float and add about 6 fF each plus switch
        leakage to the bank, which pulls the ratio down to 3.73 to 3.9, and a model that adds
@@ -58,13 +63,14 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        over the ramp's swing.
      - speed_ratio at every corner; toggle bench prints C_eff in both speeds; bank_leak;
        model_agreement once the model is built
-     - speed_ratio as for R1. The C_eff print is not in the configuration yet (pending).
+     - speed_ratio as for R1. The bank bench reads C_eff 506.5 and 2019 fF at tt; bank_leak
+       misses at 1.40 % (tt) and 3.42 % (fast).
    * - R5
      - A step of 2 °C towards 37 °C is no step at tt, so -dlnP/dT is 0/0.
      - blocks function_tt
      - The func bench steps towards 35 °C (37 to 35, 0 to 2, 70 to 68 °C).
      - function_tt, function
-     - function_tt 5.18 %/°C at tt; function 3.87 %/°C at fast. No figure at slow.
+     - function_tt 5.20 %/°C at tt; function 3.86 %/°C at fast. The slow runs stop.
    * - R6
      - A start-up injector that leaks 1% at tt leaks about 13% at ff and 70 °C, because every
        off device carries the zero-VGS current, and VPTAT shifts by enough for 0.17 °C of
@@ -96,16 +102,19 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        periods at slow.
      - blocks CI
      - Every whole-sensor transient stops on a count of OUT edges, with its largest time step
-       taken from an operating-point estimate of the period.
+       taken from a separate run of the sensing pair.
      - CI wall time, printed by .ci/run
-     - whole-sensor runs stop on a count of OUT edges; .ci/run took 1396 s of wall time on 8 cores.
+     - whole-sensor runs stop on a count of OUT crossings; .ci/run took 2964 s of wall time on
+       8 cores, and a full ensign_therm sign-off run at trtol 1 took 311 CPU-minutes, over
+       the 200 that a 2-core machine allows. Open.
    * - R10
      - A noise bench at the comparator input alone leaves out the shot noise of I_S, the
        largest term.
      - minor, misreports a stretch row
      - The noise bench adds the sensing current's noise from a .noise of sense_src.
      - resolution, with both terms printed
-     - speed_ratio 3.953 at tt and 3.943 at fast; comparator delay 1.11 % of the half-period at tt and 1.40 % at fast. No figure at slow.0
+     - 0.0198 °C rms at tt (sensing 0.0138, comparator 0.0141) and 0.0280 at fast; no
+       figure within the time limit at slow.
    * - C1
      - After a SPEED change the counter reports a mixed or old-speed period as VALID, which
        the host solves with the new speed's fit and reads 8 to 25 °C hot.
@@ -133,13 +142,15 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        elsewhere, and a stopped run is repeated once at 1/1.6 of the step. The stops at slow
        remain (design notes, "Slow corner not simulated through").
      - every whole-sensor bench at tt, slow and fast; make sweep
-     - @R11@
+     - tt and fast complete in every bench (make sweep: 16 of 16 at each); at slow 12 of 16
+       sweep runs complete and 0 °C in both speeds, 20 °C 1x and 50 °C 4x stop. Open.
    * - R12
      - make demo stops at tt because 4 of its 10 runs stop.
      - blocks the main job
      - as R11
      - make demo at tt on a clean clone
-     - @R12@
+     - the trim bench, which make demo runs, completed at tt (0.41 °C) and fast in CI;
+       make demo itself was not run on a clean clone.
    * - R13
      - The loop-gain bench breaks the loop in a hand copy of ptat_gen that has drifted from
        the cell, and its operating point converged only through the transient fallback.
@@ -148,7 +159,7 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        it, and fails when an operating point needs the transient fallback or the copy's
        operating point differs from the cell's.
      - ptat_loop_gain at every corner; the ptat bench on 10 mismatch samples at slow
-     - @R13@
+     - -4.26 dB at tt, -4.68 at fast and -3.94 at slow from the cell itself, no fallback.
    * - R14
      - The generator's loop current is set by a zero-VGS device (4.5 pA at slow and 0 °C),
        so its margins at slow are thin.
@@ -156,14 +167,16 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
      - The margins over mismatch were measured. A fourfold loop current did not cure the
        solver stops at slow (design notes), so the current is unchanged.
      - ptat bench on 10 mismatch samples at slow
-     - @R14@
+     - settling 989 to 5006 µs over 10 samples against 500 µs, and 3 of 8 loop gains above
+       -3 dB (design notes). Open.
    * - R15
      - No bench measures C_eff per bank or the off-switch leakage.
      - blocks model_agreement
      - benches/bank.sp runs cap_bank and toggle alone with a real sense_src and a bench
        comparator, and prints C_eff of each bank in both speeds and the leakage share.
      - bank_leak, bank_match and bank_ratio at every corner
-     - @R15@
+     - C_eff 506.5 fF (1x) and 2019 fF (4x) at tt, banks within 0.002 %, ratio 3.99;
+       bank_leak 1.40 % at tt and 3.42 % at fast. The bench stops at slow. Open.
    * - R16
      - The bench-measurement tests skip when ngspice is missing.
      - minor
@@ -183,14 +196,16 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
      - Every whole-sensor bench is a command bench whose cell list names osc_core, and no
        deck or script includes cells/osc_core.spice.
      - trim and line on the extracted core
-     - @R18@
+     - every whole-sensor bench logs the extracted netlist of osc_core; no deck includes
+       cells/osc_core.spice.
    * - R19
      - A core bench that drives the nine gate lines from PWL sources clocks nothing.
      - core_speed_ratio hollow
      - benches/core.sp closes the loop through CMP and the schematic toggle, with VPTAT,
        VCAS, RDY and SPEED from bench sources through real impedances.
      - core_speed_ratio; the layout fault
-     - @R19@
+     - core_speed_ratio 3.987, 4.012 and 4.004 at tt, slow and fast; the planted layout
+       fault reads 3.05 and is caught.
    * - R20
      - The restart preset and the CMP probe reach into xdut.xcore, which the extracted netlist
        flattens.
@@ -198,4 +213,5 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
      - The whole-sensor decks instantiate ptat_gen, osc_core, toggle and out_buf at their own
        top level, preset bank A at xcore.xbank.ca and probe CMP and PHI on top-level nets.
      - startup, startup_restart, speed_ratio and toggle_edges
-     - @R20@
+     - startup_restart 1.66 at tt and 1.22 at fast with bank A preset at xcore.xbank_ca of
+       the extraction.

@@ -125,6 +125,8 @@ def test_log_and_current_parsing():
         sensor.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-3", "run")
     with pytest.raises(sensor.BenchError, match="aborted"):
         sensor.check_log("tran simulation(s) aborted\n", "run")
+    with pytest.raises(sensor.BenchError, match="non-existent"):
+        sensor.check_log("Warning: IC on non-existent node xcore.xbank.ca\n", "run")
     sensor.check_log("Note: run starting\n", "run")
     assert sensor.parse_current("isns_amps = 3.6e-10\n") == pytest.approx(3.6e-10)
     for bad in ("", "isns_amps = abc\n", "isns_amps = -1e-10\n",

@@ -34,7 +34,48 @@ measured period. SPEED selects a 1x (0.5 pF) or 4x (2 pF) bank.
 
 ## Results
 
-@RESULTS@
+Every figure below is from .ci/run on a clean clone: `signoff run signoff/ensign_therm.toml`
+and, for core_speed_ratio, `signoff run signoff/osc_core.toml`. The whole-sensor rows
+simulate the extracted osc_core (capacitance only) with the schematic ptat_gen, toggle and
+out_buf. The ptat, cmp, bank and noise rows are block benches on the schematic. The slow
+corner is ss, 0.9 V, 0 °C and the fast corner ff, 1.32 V, 70 °C.
+
+| row | limit | tt | fast | slow |
+|---|---|---|---|---|
+| function (-dlnP/dT, worse speed) | at least 2 %/°C | 5.20 | 3.86 | stops |
+| trim_error (20, 37, 60 °C after trim at 25 and 50 °C) | at most 1.5 °C | 0.41 | 0.30 | stops |
+| speed_ratio | 3.8 to 4.2 | 3.993 | 3.972 | 4.004 |
+| line_sensitivity | at most 1.5 °C/V | 0.33 | 0.35 | stops |
+| power (1x) | at most 30 nW | 16.3 | | |
+| startup (first full period after the ramp) | at most 2 periods | 1.66 | 1.22 | stops |
+| startup_restart (bank A at VDD, CMP high) | at most 2 periods | 1.66 | 1.22 | stops |
+| lowv_duty_1x, lowv_duty_4x (10 samples) | 45 to 55 % | | | 1 of 10 completes: 50.2 and 98.0 |
+| toggle_edges (PHI edges per CMP edge) | exactly 1 | 1 | 1 | 1 |
+| core_speed_ratio (osc_core alone) | 3.8 to 4.2 | 3.987 | 4.004 | 4.012 |
+| ptat_loop_gain (schematic) | at most -3 dB | -4.26 | -4.68 | -3.94 |
+| ptat_startup (schematic, VPTAT within 1 %) | at most 500 µs | 8.75 | 0 | 383 |
+| ptat_startup_leak (schematic) | at most 1 % | 0.0006 | 0.0019 | 0.0007 |
+| ptat_ready_fast (schematic) | at most 15 µs | | 0 | |
+| cmp_delay (schematic, delay over half-period) | at most 2 % | 0.80 | 0.99 | stops |
+| bank_leak (schematic) | at most 1 % | 1.40 | 3.42 | stops |
+| bank_match (schematic) | at most 0.5 % | 0.0006 | 0.0019 | stops |
+| bank_ratio (schematic) | 3.8 to 4.2 | 3.986 | 3.992 | stops |
+| resolution, stretch, an estimate from .noise (schematic) | at most 0.02 °C rms | 0.0198 | 0.0280 | overruns |
+
+"stops" means that a transient of the bench stops with ngspice's "timestep too small", so
+the row has no figure at that corner (design notes, "Slow corner not simulated through").
+The one lowv sample that completes reads 98.0 % in 4x because of a second PHI edge soon
+after a trip. The 1x and 4x periods of the whole sensor are 1011 µs and 4035 µs at tt,
+44.7 µs and 178 µs at fast and 47.1 ms and 189 ms at slow (ratio bench). The model,
+the conversion counter and its flow are not built yet, so model_agreement and the
+counter's rows have no bench. The drawn core measures 119.2 by 84.0 µm and carries 985 fF of
+extracted wiring. .ci/run took 2964 s of wall time on the 8-core design machine. Its print of the CPU
+time was broken in that run (a subshell counted none). The full ensign_therm sign-off run
+before it, at trtol 1, took 311 CPU-minutes.
+
+The rows that are not met, and the parts that are not built yet, are listed in
+signoff/pending with their reasons. records/sweep.csv holds the whole sensor from 0 to
+70 °C at each corner (records/README.rst).
 
 ## Use
 
