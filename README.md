@@ -69,9 +69,8 @@ after a trip. The 1x and 4x periods of the whole sensor are 1011 µs and 4035 µ
 44.7 µs and 178 µs at fast and 47.1 ms and 189 ms at slow (ratio bench). The model,
 the conversion counter and its flow are not built yet, so model_agreement and the
 counter's rows have no bench. The drawn core measures 119.2 by 84.0 µm and carries 985 fF of
-extracted wiring. .ci/run took 2964 s of wall time on the 8-core design machine. Its print of the CPU
-time was broken in that run (a subshell counted none). The full ensign_therm sign-off run
-before it, at trtol 1, took 311 CPU-minutes.
+extracted wiring. .ci/run took 2757 s of wall time and 273 CPU-minutes on the 8-core design
+machine.
 
 The rows that are not met, and the parts that are not built yet, are listed in
 signoff/pending with their reasons. records/sweep.csv holds the whole sensor from 0 to
