@@ -80,9 +80,13 @@ let charge_var = charge_total[length(charge_total)-1]
 set charge_var = "$&charge_var"
 destroy all
 
-* one 1x period holds two ramps and two trips
+* one 1x period holds two ramps and two trips; an operating point that fell back to a
+* transient one can give a sensing current that falls with temperature, and no figure
 setplot const
-if trip_found > 0
+if sens <= 0
+  echo "error: the period does not fall with temperature at this operating point"
+end
+if trip_found > 0 and sens > 0
   let jitter_cmp = sqrt($out_var)/$gain_0/slope
   let jitter_sense = sqrt($charge_var)/$isense_0
   let res_cmp_c = 100*sqrt(2)*jitter_cmp/(2*ramp_time)/(100*sens)

@@ -2,11 +2,13 @@
 
 import argparse
 import csv
+import fcntl
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,6 +44,10 @@ TRTOL = 3
 # crossings of OUT after the supply ramp that each kind of run waits for
 PERIOD_CROSSINGS = 3
 STARTUP_CROSSINGS = 5
+CHANGE_CROSSINGS = 10
+
+# a period within this share of the new speed's own counts as settled after a SPEED change
+SETTLED = 2e-3
 
 # a transient from near its end state, because the operating point of the zero-VGS pair
 # fails to converge at ss and 0 C, and a tighter abstol stopped it at tt and 0 C
@@ -79,9 +85,11 @@ vspeed speed_src 0 {speed_volts}
 rspeed speed_src speed 10k
 cspeed speed 0 5f
 
-* counter input and wire; the flop's own power-up is no part of the sensor
+* counter input and wire: the D stage of sg13g2_dfrbp_1 on a constant supply, without the
+* flop's latches, which the solver flipped within a long step while their inputs stood still
 vcounter counter_vdd 0 {vdd}
-xload load_q load_qn 0 out counter_vdd counter_vdd 0 sg13g2_dfrbp_1
+xloadn load_db out 0 0 sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+xloadp load_db out counter_vdd counter_vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 cwire out 0 20f
 {preset}
 .control
@@ -90,6 +98,13 @@ save v(out) v(cmp) v(phi) vsup#branch
 option abstol={abstol} reltol={reltol} trtol={trtol}
 stop when time > {ramp_end}
 tran {tstep} {tstop} uic
+{wait}
+wrdata wave.txt v(out) v(cmp) v(phi) i(vsup)
+.endc
+.end
+"""
+
+CROSSING_WAIT = """\
 repeat {crossings}
   delete all
   let points = length(time)
@@ -100,11 +115,17 @@ repeat {crossings}
     stop when v(out) > {half}
   end
   resume
-end
-wrdata wave.txt v(out) v(cmp) v(phi) i(vsup)
-.endc
-.end
-"""
+end"""
+
+# the new level reaches the latches through the bench's 10k and 5f, as from a host pin
+SPEED_CHANGE = """\
+delete all
+let switch_time = time[length(time)-1] + {delay}
+set switch_at = "$&switch_time"
+stop when time > $switch_at
+resume
+delete all
+alter vspeed dc = {volts}"""
 
 FAILURES = ("timestep too small", "aborted", "error:", "singular matrix", "non-existent node")
 
@@ -119,10 +140,15 @@ class Point:
     vdd: float
     speed: int
     restart: bool = False
+    # a SPEED change this many OUT crossings after the ramp, a share of a half-period later
+    change_after: int = 0
+    change_share: float = 0.0
 
     @property
     def name(self):
         name = f"t{self.temp:g}_v{self.vdd:g}_s{self.speed}" + ("_restart" if self.restart else "")
+        if self.change_after:
+            name += f"_change{self.change_after}_{round(100 * self.change_share)}"
         return name.replace(".", "p").replace("-", "m")
 
 
@@ -208,6 +234,28 @@ def edges_per_rise(wave, half, after=RAMP_END):
     return len(phi_edges) / len(rises)
 
 
+def codes_after_change(wave, half, change_crossing, after=RAMP_END):
+    """Rising-to-rising periods of OUT, as the counter reads them, from the SPEED change on.
+
+    The change comes after the given OUT crossing, so every period that ends later may hold it.
+    Returns the periods and how many of them differ from the last by more than SETTLED.
+    """
+    edges = crossings(wave.time, wave.out, half, after)
+    if len(edges) < change_crossing + 6:
+        raise BenchError(f"OUT crossed half supply {len(edges)} times, "
+                         f"{change_crossing + 6} needed around a SPEED change")
+    changed_at = edges[change_crossing - 1][0]
+    rises = [t for t, sense in edges if sense > 0]
+    codes = [(end, end - start) for start, end in zip(rises, rises[1:]) if end > changed_at]
+    if len(codes) < 3:
+        raise BenchError(f"{len(codes)} periods after the SPEED change, 3 needed")
+    final = codes[-1][1]
+    if abs(codes[-2][1] - final) > SETTLED * final:
+        raise BenchError("the last two periods after the SPEED change still differ")
+    unsettled = sum(abs(period - final) > SETTLED * final for _, period in codes)
+    return [period for _, period in codes], unsettled
+
+
 def check_log(text, name):
     low = text.lower()
     for failure in FAILURES:
@@ -288,18 +336,39 @@ class Runner:
         self.workers = workers
         self.bank_node = bank_node
         self.retries = {}
+        self.lock = threading.Lock()
+        self.abandoned = threading.Event()
+        self.running = set()
 
     def ngspice(self, deck, name):
         path = self.workdir / name
         path.mkdir(parents=True, exist_ok=True)
         (path / "run.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
-        text = run.stdout + run.stderr
+        with self.lock:
+            if self.abandoned.is_set():
+                raise BenchError(f"{name} not started, because another run of the bench stopped")
+            run = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=path, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            self.running.add(run)
+        try:
+            text, _ = run.communicate()
+        finally:
+            with self.lock:
+                self.running.discard(run)
         (path / "run.log").write_text(text)
+        if self.abandoned.is_set() and run.returncode != 0:
+            raise BenchError(f"{name} ended, because another run of the bench stopped")
         if run.returncode != 0:
             raise BenchError(f"ngspice exited with {run.returncode} at {name}")
         check_log(text, name)
         return path, text
+
+    def abandon(self):
+        """End every run of the bench, once one has stopped and the bench can give no figure."""
+        with self.lock:
+            self.abandoned.set()
+            for run in self.running:
+                run.kill()
 
     def estimate(self, point):
         deck = ESTIMATE_DECK.format(temp=f"{point.temp:g}", vdd=f"{point.vdd:g}",
@@ -316,6 +385,19 @@ class Runner:
         preset = ""
         if point.restart:
             preset = f".ic v({self.bank_node})={point.vdd:g} v(cmp)={point.vdd:g}"
+        half = f"{point.vdd / 2:g}"
+        if point.change_after:
+            other = 1 - point.speed
+            units = 4
+            wait = "\n".join([
+                CROSSING_WAIT.format(crossings=point.change_after, half=half),
+                SPEED_CHANGE.format(delay=f"{point.change_share * (1 + 3 * point.speed) * period_1x / 2:.4g}",
+                                    volts=f"{point.vdd * other:g}"),
+                CROSSING_WAIT.format(crossings=crossings_wanted, half=half),
+            ])
+            crossings_wanted += point.change_after
+        else:
+            wait = CROSSING_WAIT.format(crossings=crossings_wanted, half=half)
         stops = []
         for attempt, divisor in enumerate(step_divisors(self.process)):
             deck = SENSOR_DECK.format(
@@ -326,7 +408,7 @@ class Runner:
                 reltol=f"{RELTOL:g}", trtol=f"{TRTOL:g}",
                 tstep=f"{period_1x / divisor:.4g}",
                 tstop=f"{RAMP_END + (crossings_wanted / 2 + 3) * units * period_1x:.4g}",
-                crossings=crossings_wanted, half=f"{point.vdd / 2:g}",
+                wait=wait,
             )
             name = point.name if attempt == 0 else f"{point.name}_retry{attempt}"
             try:
@@ -342,8 +424,14 @@ class Runner:
         return period_and_duty(self.simulate(point), point.vdd / 2)[0]
 
     def map(self, function, points):
+        """function at every point; the first failure ends the other runs."""
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             futures = {point: pool.submit(function, point) for point in points}
+            done, _ = wait(futures.values(), return_when=FIRST_EXCEPTION)
+            failed = [future for future in done if future.exception() is not None]
+            if failed:
+                self.abandon()
+                raise failed[0].exception()
             return {point: future.result() for point, future in futures.items()}
 
 
@@ -445,11 +533,12 @@ def bench_startup(runner, temp, vdd):
     print(f"restart_periods = {ends[points[2]]:.4f}")
 
 
-def bench_trim(runner, temp, vdd):
+def bench_trim(runner, temp, vdd, table=None, speeds=SPEEDS):
     temps = sorted(set(CAL_TEMPS + TRIM_CHECK_TEMPS))
-    periods = runner.map(runner.period, [Point(t, vdd, s) for s in SPEEDS for t in temps])
+    periods = runner.map(runner.period, [Point(t, vdd, s) for s in speeds for t in temps])
     worst = 0.0
-    for speed in SPEEDS:
+    rows = []
+    for speed in speeds:
         speed_periods = {t: periods[Point(t, vdd, speed)] for t in temps}
         for t in temps:
             print(f"period_{speed_name(speed)}_{t:g}c_us = {1e6 * speed_periods[t]:.3f}")
@@ -458,8 +547,36 @@ def bench_trim(runner, temp, vdd):
         for t, error in errors.items():
             print(f"reading_{speed_name(speed)}_{t:g}c = {readings[t]:.4f}")
             print(f"err_{speed_name(speed)}_{t:g}c = {error:.4f}")
+            rows.append({"corner": os.environ.get("SIGNOFF_CORNER", ""),
+                         "seed": os.environ.get("SIGNOFF_SEED", ""), "speed": speed_name(speed),
+                         "temp_c": f"{t:g}", "period_us": f"{1e6 * speed_periods[t]:.4f}",
+                         "reading_c": f"{readings[t]:.4f}", "error_c": f"{readings[t] - t:.4f}"})
         worst = max(worst, max(errors.values()))
     print(f"err_max_c = {worst:.4f}")
+    if table:
+        append_rows(table, rows)
+
+
+def append_rows(table, rows):
+    """Append rows to a CSV file, with its header if the file is new.
+
+    Samples run in parallel, so the file is locked while it is read and written.
+    """
+    with Path(table).open("a", newline="") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        if handle.tell() == 0:
+            writer.writeheader()
+        writer.writerows(rows)
+
+
+def parse_speeds(text):
+    """Speeds named as in "1x,4x"."""
+    names = text.split(",")
+    speeds = tuple(speed for speed in SPEEDS if speed_name(speed) in names)
+    if not speeds or len(speeds) != len(names):
+        raise BenchError(f"speeds {text!r} name no speed or an unknown one")
+    return speeds
 
 
 def bench_line(runner, temp, vdd):
@@ -507,16 +624,40 @@ def bench_sweep(runner, temp, vdd, table=None):
         rows.append(row)
         print(" ".join(str(value) for value in row.values()))
     if table:
-        path = Path(table)
-        new = not path.exists()
-        with path.open("a", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-            if new:
-                writer.writeheader()
-            writer.writerows(rows)
+        append_rows(table, rows)
     failed = sum(row["status"] != "completed" for row in rows)
     print(f"runs_failed = {failed}")
     return failed
+
+
+def bench_speedchange(runner, temp, vdd, table=None):
+    """SPEED changed in either half of a period, both ways, and the periods the counter reads."""
+    points = [Point(temp, vdd, speed, change_after=after, change_share=0.4)
+              for speed in SPEEDS for after in (3, 4)]
+    waves = runner.map(lambda point: runner.simulate(point, CHANGE_CROSSINGS), points)
+    rows = []
+    worst = 0
+    for point in points:
+        wave = waves[point]
+        codes, unsettled = codes_after_change(wave, vdd / 2, point.change_after)
+        edges = crossings(wave.time, wave.out, vdd / 2, RAMP_END)
+        half = "high" if edges[point.change_after - 1][1] > 0 else "low"
+        change = f"{speed_name(point.speed)}_to_{speed_name(1 - point.speed)}"
+        print(f"codes_{change}_out_{half}_us = " + " ".join(f"{1e6 * code:.3f}" for code in codes))
+        print(f"unsettled_{change}_out_{half} = {unsettled}")
+        worst = max(worst, unsettled)
+        for index, code in enumerate(codes, 1):
+            rows.append({"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": f"{temp:g}",
+                         "vdd": f"{vdd:g}", "change": change, "out_at_change": half,
+                         "code": index, "period_us": f"{1e6 * code:.4f}",
+                         "settled": "yes" if abs(code - codes[-1]) <= SETTLED * codes[-1] else "no"})
+    print(f"unsettled_max = {worst}")
+    if table:
+        with Path(table).open("w", newline="") as handle:
+            handle.write("# written by benches/sensor.py speedchange\n")
+            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows(rows)
 
 
 BENCHES = {
@@ -527,8 +668,9 @@ BENCHES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES) + ["sweep"])
-    parser.add_argument("--table", help="sweep only: CSV file that the rows are appended to")
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["sweep", "speedchange"])
+    parser.add_argument("--table", help="sweep, trim and speedchange: CSV file for the rows")
+    parser.add_argument("--speeds", default="1x,4x", help="trim only: the speeds to run")
     args = parser.parse_args(argv)
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
@@ -544,6 +686,12 @@ def main(argv=None):
     try:
         if args.bench == "sweep":
             return 1 if bench_sweep(runner, temp, vdd, args.table) else 0
+        if args.bench == "speedchange":
+            bench_speedchange(runner, temp, vdd, args.table)
+            return 0
+        if args.bench == "trim":
+            bench_trim(runner, temp, vdd, args.table, parse_speeds(args.speeds))
+            return 0
         BENCHES[args.bench](runner, temp, vdd)
     except (BenchError, TrimError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -132,6 +132,61 @@ in the wrong output state is also a defect of its own, because its release then 
 the bias coming up. Both wait on a rework of the comparator's output stage and the ready
 detector, and the slow corner's whole-sensor rows stay open in signoff/pending.
 
+Newton restarts at the slow corner
+----------------------------------
+
+A closer look at the stops of the slow corner found one mechanism behind them. Every device of
+the kit is PSP, loaded into ngspice through OSDI, and OSDI devices take the node voltages of
+the last Newton iterate as their starting point (the prev_solve of osdiload.c, with no
+predictor from the accepted states). When a time step is rejected because Newton failed, the
+shorter retry therefore starts from the failed iterate rather than from the last accepted
+point. At the slow corner the high-impedance nodes of the generator, the sensing pair and the
+comparator bias carry picoamperes, so a failed iterate leaves them far from any solution, and
+every retry down to 4.6e-17 s then fails too. The node that ngspice names (n2 of the
+generator in almost every run) is only the first one it checks.
+
+The step that starts it is the largest step (1/800 of the 1x period, 37 µs at 0 °C) taken
+into the onset of a regenerative event. In the saved waves of slow 0 °C 4x the ready
+Schmitt trigger's output had begun to fall (3 mV and then 10 mV in two 37 µs steps), the
+truncation error did not shorten the step, and the next step failed. In one run the
+counter's load flop, whose inputs did not move, changed state in the same step. The
+following standalone runs of the whole sensor on the extracted core were made, each against
+the cases that stop (slow 0 °C 4x with seeds 0, 2 and 5, and slow 2 °C 4x):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Result
+   * - none (the deck of benches/sensor.py)
+     - slow 0 °C 4x stops at 7.869 ms, at the ready Schmitt trigger
+   * - the generator's MIM capacitors without the kit's 55 mΩ series resistor
+     - one run passed, the four cases of the list all stop (6.9 to 7.9 ms)
+   * - the counter's load flop replaced by an inverter input
+     - stops at 7.850 ms
+   * - chgtol 1e-17, 1e-19
+     - 1e-17 completes slow 0 °C 4x (period 188.6 ms, duty 50.09 %, 14.5 CPU-minutes);
+       1e-19 stops at 7.824 ms
+   * - itl4 3, 5
+     - stops at the same point in time
+   * - pivtol 1e-22 with pivrel 1e-6, pivrel 0.5, gmin 1e-12
+     - stops at the same point or 0.01 ms later
+   * - the ready Schmitt trigger replaced by three inverters
+     - all four cases stop earlier (3.3 to 12.4 ms)
+   * - 10 fF on the Schmitt trigger's output and an NMOS that holds the comparator's output
+       low while the ramp is clamped (schematic core)
+     - all four cases stop (33.8 µs, 6.86 ms, 27.6 ms and one at the ready edge)
+   * - breakpoints every 1 µs from 7.70 to 8.00 ms (a bench-only PWL source)
+     - the ready edge is passed and the run goes on
+
+Short steps through each event carry the runs, but the events of a run at slow spread over
+its first tens of milliseconds and move with mismatch and temperature, and a slow 4x run
+already costs 5 to 15 CPU-minutes at 1/800 of the period. No change to the circuit or to
+ngspice's tolerances made the list pass, so the slow corner's whole-sensor rows stay open.
+A simulator that restarts a rejected step from the accepted state, or limits the Newton
+update of its devices, would remove the cause.
+
 Operating point of the sensing pair at ss
 -----------------------------------------
 
@@ -250,3 +305,45 @@ period-estimate copy of sense_src in the transient and runs at the default absto
 at slow the run with abstol 1e-15 and the copy switched off stopped in its first ramp and
 only the run with the copy live completed; signoff notes that the bench's operating point
 needs ngspice's transient fallback.
+
+Banks unequal on the drawn core
+-------------------------------
+
+On the extracted core the model bench's core run at tt read C_eff of 544.0 fF on bank A and
+539.6 fF on bank B in 1x (0.80 % apart) and 0.14 % apart in 4x, while the schematic banks
+agree within 0.002 %. The RAMP clamp sat ahead of bank A's switches, so the gate lines and
+plate tracks of the two switch groups ran in different places, CA's trunk was twice as
+long as CB's, and the Metal4 compensation plate of CAX lay over VDD while that of CBX lay
+over the sensing nodes. Because the gate lines swing the full supply at every swap, their
+coupling into the bank plates counts about 3.7 times its capacitance. The clamp now follows
+bank A's switches, the twin lines of both banks share their columns and lengths, and each
+compensation plate sits on its own Metal3 VSS shield with its height trimmed from the
+extraction (5.12 µm on CAX, 5.05 µm on CBX). A standalone run of the same core deck then
+reads 544.25 and 544.27 fF in 1x and 2232.80 and 2232.85 fF in 4x, and signoff run of
+signoff/osc_core.toml passes with core_speed_ratio 3.992, 4.015 and 4.008 at tt, slow and
+fast. With a plate 0.01 µm taller, the planted layout fault's tt 4x run stopped with
+"timestep too small" at the ready edge, which the faults check does not count as a
+catch; the final plate heights clear it, and the core bench has no retry for such a stop.
+
+Sensing current against the trim's law
+--------------------------------------
+
+The model first took I_S(T) = I_S_REF (T/T_REF)^0.5 exp(B_S (1/T_REF - 1/T)), the law of the
+trim, with B_S fitted to the sensing pair at 0, 37 and 70 °C. The pair's activation is not
+constant, about 4710 K from 0 to 37 °C and 5340 K from 37 to 70 °C at tt, so the model's
+current was 11 to 12 % low at both ends and its curve long there, while the 37 °C row was
+unaffected. The model now carries the exponent M_S as a parameter, and the bench fits B_S
+and M_S exactly through the three temperatures (M_S = 18.3 with B_S = -479 K at tt); the
+fit is refused only when it gives a current that falls with temperature. The trim keeps
+its own two-parameter law, whose error stays within the trim_error row.
+
+Counter load in the whole-sensor decks
+--------------------------------------
+
+OUT was loaded with a whole sg13g2_dfrbp_1 on a constant supply. In a slow-corner run its
+slave latch changed state within one 2.3 ns step while CLK, D and the supply stood still,
+an artefact of the restart from a failed Newton iterate (above), and its 34 devices were
+about a tenth of each whole-sensor run's device evaluations. The decks now load OUT with
+the flop's D stage alone (its two input devices at the cell's sizes) and 20 fF of wire. The
+ratio bench at tt (signoff sim, on the core before the bank balancing) read 1010.6 and
+4035.0 µs, against 1011 and 4035 µs with the whole flop in the previous CI run.

@@ -20,10 +20,15 @@ LAYERS = {
 }
 PORTS = "VDD VSS VPTAT VCAS CMP GA GB RA RB JA JB HA HB CLR".split()
 BANK_PLATES = ["xbank.CA", "xbank.CAX", "xbank.CB", "xbank.CBX"]
+TWINS = {"xbank.CA": "xbank.CB", "xbank.CAX": "xbank.CBX", "GA": "GB", "RA": "RB", "JA": "JB", "HA": "HB"}
 
 # 4x-only compensation: M4 plates under the VSS sheet on the 4x units' plates, over the
-# quiet sensing rows, which make up for the 1x units' own routes and the comparator's delay
-COMPENSATION = {"xbank.CAX": (1.2, 9.1), "xbank.CBX": (12.6, 20.5)}
+# sensing rows, which make up for the 1x units' own routes and the comparator's delay. Each
+# lies on its own M3 VSS shield, so it couples to VSS alone and not to the sensing nodes.
+# The heights differ because they are trimmed on the extraction, so that both banks take
+# the same charge in 4x.
+COMPENSATION = {"xbank.CAX": (3.01, 8.13), "xbank.CBX": (15.35, 20.4)}
+SHIELD = 1.15
 
 # capacitor array
 UNIT = 18.3
@@ -268,8 +273,9 @@ def draw():
     tracks.append(first.channel())
 
     # second halves, each group of units in a well on its own source, with each bank's
-    # switches at the left end next to the trunks, so the plate routes stay short
-    def bank_row(top, switches, order, cascode):
+    # switches at the left end next to the trunks, so the plate routes stay short. Both
+    # switch groups are drawn alike, so their tracks and stubs match.
+    def bank_row(top, switches, order, cascode, extra=()):
         row = Row(d, top)
         row.tap("VSS", "p")
         for name in switches:
@@ -295,13 +301,15 @@ def draw():
         row.tap(previous, "n")
         row.well(start - 0.4, row.x - 0.1, previous)
         rows.append(row)
-        tracks.append(row.channel())
+        tracks.append(row.channel(extra))
         return row
 
-    bank_row(22.6, ["xcl1", "xcl2", "xsa1", "xsa2", "xra1", "xra2", "xja1", "xja2", "xha1", "xha2"],
+    # the clamp follows bank A's switches, and bank B's ramp track runs on as far as A's,
+    # which also serves the clamp and the cascode
+    bank_row(22.6, ["xsa1", "xsa2", "xra1", "xra2", "xja1", "xja2", "xha1", "xha2", "xcl1", "xcl2"],
              ["xs2", "xr2", "xr2", "xs2"], "xs3")
     third = bank_row(levels["xbank.CBX"] + 0.8, ["xsb1", "xsb2", "xrb1", "xrb2", "xjb1", "xjb2", "xhb1", "xhb2"],
-                     ["xr2", "xs2", "xs2", "xr2"], "xr3")
+                     ["xr2", "xs2", "xs2", "xr2"], "xr3", [(tracks[-1]["RAMP"][2], "RAMP")])
 
     # comparator: a PMOS row over an NMOS row, their shared nets joined by M3 jumpers in a gap
     # that both rows leave, so no inner node runs out to the trunks
@@ -387,8 +395,10 @@ def draw():
         d.via3(x, band)
         d.box("m3", x - 0.1, band, x + 0.1, levels[net])
         d.via3(x, levels[net])
+    # each level line runs on as far as its twin's, so both pass the same islands
+    partner = TWINS | {second: first for first, second in TWINS.items()}
     for net, y in levels.items():
-        spans[net] = [(y, min(x for x, n, _ in islands if n == net), max(x for x, n, _ in islands if n == net), "m4")]
+        spans[net] = [(y, min(x for x, n, _ in islands if n == net), max(x for x, n, _ in islands if n in (net, partner[net])), "m4")]
 
     # dummies: each top plate strapped out to VSS on the sheet's margin
     for (row, column), kind in units.items():
@@ -410,48 +420,66 @@ def draw():
             d.square("topvia1", x + UNIT + 1.3, cy, 0.42)
 
     # trunks: M3 columns at the left for the ports and every net that spans rows; nets whose
-    # spans do not overlap share a column, and the bank plates sit between quiet nets
+    # spans do not overlap share a column, bank B's lines share bank A's columns, and the bank
+    # plates sit between quiet nets
     for found in tracks:
         for net, span in found.items():
             spans.setdefault(net, []).append(span)
     needed = {net for net, found in spans.items() if net in PORTS or net in levels or len(found) > 1 and net not in jumps}
-    fixed = ["VSS", "xbank.CA", "VDD", "xbank.CAX", "VCAS", "xbank.CB", "xsense.smid", "xbank.CBX", "xsense.rmid"]
+    reach = {}
+    for net in needed:
+        found = [span[0] for span in spans[net]]
+        reach[net] = [COMPENSATION[net][0] + 0.3 if net in COMPENSATION else min(found) - 0.4, max(found) + 0.4]
+
+    # B's 1x trunk runs on past its row, so that it is as long as A's
+    first, second = reach["xbank.CA"], reach["xbank.CB"]
+    second[1] = max(second[1], second[0] + first[1] - first[0])
+
+    fixed = ["xbank.CAX", "VSS", "xbank.CA", "VDD", "xbank.CBX", "VCAS"]
     columns = [[] for _ in fixed]
-    order = fixed + sorted(needed - set(fixed), key=lambda n: min(s[0] for s in spans[n]))
-    for net in order:
-        low = min(span[0] for span in spans[net]) - 0.4
-        high = max(span[0] for span in spans[net]) + 0.4
-        if net in fixed:
-            index = fixed.index(net)
+    order = fixed + sorted(needed - set(fixed) - set(TWINS.values()), key=lambda n: min(s[0] for s in spans[n]))
+    for name in order:
+        group = [name, TWINS[name]] if name in TWINS and TWINS[name] not in fixed else [name]
+        if name in fixed:
+            index = fixed.index(name)
         else:
             index = next((index for index, taken in enumerate(columns) if index >= len(fixed)
-                          and all(high + 0.5 < a or low - 0.5 > b for a, b in taken)), len(columns))
+                          and all(reach[n][1] + 0.5 < a or reach[n][0] - 0.5 > b for n in group for a, b in taken)), len(columns))
             if index == len(columns):
                 columns.append([])
-        if net in COMPENSATION:
-            low = COMPENSATION[net][0] + 0.3
-        columns[index].append((low, high))
         x = TRUNK_X0 + index * TRUNK
         assert x < DEVICE_X0 - 0.5, "too many trunks"
-        d.box("m3", x - 0.1, low, x + 0.1, high)
-        for span in spans[net]:
-            y, x_max = span[0], span[2]
-            if len(span) == 4:
-                d.box("m4", x - 0.2, y - 0.2, x_max + 0.2, y + 0.2)
-                d.via3(x, y)
-            else:
-                d.box("m2", x - 0.145, y - 0.1, x_max + 0.145, y + 0.1)
-                d.square("via2", x, y, VIA)
-        if net in COMPENSATION:
-            d.box("m4", x - 0.2, COMPENSATION[net][0], width - 3.0, COMPENSATION[net][1])
-            d.via3(x, low)
-        if net in PORTS:
-            d.top.shapes(d.layers["m3_text"]).insert(db.DText(net, x, high - 0.2))
-        if net == "VSS":
-            for y in (0.6, height - 0.6):
-                d.box("m3", x - 0.1, y, x + 0.1, low if y < low else high)
-                d.via3(x, y)
-                d.via4(x, y)
+        for net in group:
+            low, high = reach[net]
+            columns[index].append((low, high))
+            d.box("m3", x - 0.1, low, x + 0.1, high)
+            for span in spans[net]:
+                y, x_max = span[0], span[2]
+                if len(span) == 4:
+                    d.box("m4", x - 0.2, y - 0.2, x_max + 0.2, y + 0.2)
+                    d.via3(x, y)
+                else:
+                    d.box("m2", x - 0.145, y - 0.1, x_max + 0.145, y + 0.1)
+                    d.square("via2", x, y, VIA)
+            if net in COMPENSATION:
+                d.box("m4", x - 0.2, COMPENSATION[net][0], width - 3.0, COMPENSATION[net][1])
+                d.via3(x, low)
+            if net in PORTS:
+                d.top.shapes(d.layers["m3_text"]).insert(db.DText(net, x, high - 0.2))
+            if net == "VSS":
+                for y in (0.6, height - 0.6):
+                    d.box("m3", x - 0.1, y, x + 0.1, low if y < low else high)
+                    d.via3(x, y)
+                    d.via4(x, y)
+
+    # compensation shields, from the last trunk that crosses them to the right edge, tied to the sheet there
+    for low, high in COMPENSATION.values():
+        low, high = low - SHIELD, high + SHIELD
+        start = max(TRUNK_X0 + index * TRUNK for index, taken in enumerate(columns) if any(a < high and b > low for a, b in taken))
+        d.box("m3", start + 0.4, low, width - 1.0, high)
+        for y in (low + 0.5, (low + high) / 2, high - 0.5):
+            d.via3(width - 1.6, y)
+            d.via4(width - 1.6, y)
     for found in tracks:
         for net, (y, x_min, x_max) in found.items():
             if net not in needed:

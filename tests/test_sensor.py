@@ -345,3 +345,98 @@ def test_bank_node_follows_the_view():
     for bad in ("", ".subckt toggle A\n.ends\n", ".subckt osc_core A\nr1 a b 1\n.ends\n"):
         with pytest.raises(sensor.BenchError):
             sensor.bank_node(bad)
+
+
+# speed change
+
+def wave_from_rises(rises, duty_share=0.5, vdd=1.2, points=40000):
+    """OUT high from each rise for duty_share of the period that follows it."""
+    time = np.linspace(0.0, rises[-1] + 1e-3, points)
+    out = np.zeros_like(time)
+    for start, end in zip(rises, rises[1:]):
+        out[(time >= start) & (time < start + duty_share * (end - start))] = vdd
+    return wave_of(time, out)
+
+
+@pytest.mark.parametrize("before,after", [(300e-6, 1200e-6), (1200e-6, 300e-6)])
+def test_codes_after_change_known(before, after):
+    # three periods at the old speed, one mixed period, then the new speed
+    rises = [200e-6 + k * before for k in range(4)]
+    rises.append(rises[-1] + 0.5 * before + 0.5 * after)
+    rises += [rises[-1] + k * after for k in range(1, 5)]
+    wave = wave_from_rises(rises)
+    # the change follows the fifth crossing, the fall inside the third period
+    codes, unsettled = sensor.codes_after_change(wave, 0.6, 5)
+    assert codes[0] == pytest.approx(before, rel=1e-3)
+    assert codes[1] == pytest.approx(0.5 * (before + after), rel=1e-3)
+    assert codes[-1] == pytest.approx(after, rel=1e-3)
+    assert unsettled == 2
+
+
+def test_codes_after_change_refuses_short_or_unsettled_runs():
+    rises = [200e-6 + k * 300e-6 for k in range(4)]
+    with pytest.raises(sensor.BenchError):
+        sensor.codes_after_change(wave_from_rises(rises), 0.6, 5)
+    drifting = [200e-6 + k * 300e-6 + 2e-6 * k * k for k in range(9)]
+    with pytest.raises(sensor.BenchError):
+        sensor.codes_after_change(wave_from_rises(drifting), 0.6, 3)
+
+
+def test_parse_speeds():
+    assert sensor.parse_speeds("1x") == (0,)
+    assert sensor.parse_speeds("4x") == (1,)
+    assert sensor.parse_speeds("1x,4x") == (0, 1)
+    for wrong in ("2x", "", "1x,2x"):
+        with pytest.raises(sensor.BenchError):
+            sensor.parse_speeds(wrong)
+
+
+def test_deck_speed_change_on_standin(tmp_path):
+    runner = standin_runner(tmp_path)
+    point = sensor.Point(37.0, 1.2, 0, change_after=3, change_share=0.4)
+    wave = runner.simulate(point, sensor.CHANGE_CROSSINGS)
+    deck = (tmp_path / point.name / "run.sp").read_text()
+    assert "alter vspeed dc = 1.2" in deck
+    # the stand-in's phase jumps at the change, so only the settled period is checked
+    codes, _ = sensor.codes_after_change(wave, 0.6, 3)
+    assert codes[-1] == pytest.approx(1200e-6, rel=5e-3)
+
+
+def test_trim_table_rows(tmp_path, capsys):
+    # a period 5.5 % short at 37 C reads hot, and the table keeps the sign
+    def periods(point):
+        return law_period(point.temp) * (0.945 if point.temp == 37.0 else 1.0)
+
+    table = tmp_path / "trim.csv"
+    sensor.bench_trim(FakeRunner(periods), 37.0, 1.2, str(table), (0,))
+    sensor.bench_trim(FakeRunner(periods), 37.0, 1.2, str(table), (0,))
+    lines = table.read_text().splitlines()
+    assert lines[0].startswith("corner,seed,speed,temp_c")
+    assert len(lines) == 1 + 2 * 3
+    row = dict(zip(lines[0].split(","), lines[2].split(",")))
+    assert row["temp_c"] == "37" and row["speed"] == "1x"
+    assert 0.8 < float(row["error_c"]) < 1.3
+
+
+def test_first_failure_ends_the_bench(tmp_path):
+    runner = sensor.Runner(tmp_path, "", "", "tt", workers=2)
+
+    def measure(point):
+        if point.temp == 20.0:
+            raise sensor.BenchError("stopped")
+        return point.temp
+
+    with pytest.raises(sensor.BenchError, match="stopped"):
+        runner.map(measure, [sensor.Point(t, 1.2, 0) for t in (20.0, 37.0)])
+    assert runner.abandoned.is_set()
+    with pytest.raises(sensor.BenchError, match="another run"):
+        runner.ngspice("* never run\n.end\n", "late")
+    assert not (tmp_path / "late" / "run.log").exists()
+
+
+def test_map_keeps_every_result(tmp_path):
+    runner = sensor.Runner(tmp_path, "", "", "tt", workers=2)
+    points = [sensor.Point(t, 1.2, 0) for t in (20.0, 37.0, 60.0)]
+    assert runner.map(lambda point: 2 * point.temp, points) == {
+        point: 2 * point.temp for point in points}
+    assert not runner.abandoned.is_set()

@@ -28,9 +28,3 @@ rbank CA VSS 1g
 .subckt out_buf VDD VSS IN OUT
 bout OUT VSS v='v(IN)'
 .ends
-
-.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
-cin D VSS 1f
-rq Q VSS 1meg
-rqn Q_N VSS 1meg
-.ends

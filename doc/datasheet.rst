@@ -1,0 +1,236 @@
+ensign-therm datasheet
+======================
+
+ensign-therm is a temperature sensor macro for IHP SG13G2. It turns the die temperature into
+the period of a square wave on OUT, and a host counts that period with a reference clock and
+solves the temperature after a two-point trim. It runs from the rectified supply of an
+implant mote between 0.9 and 1.32 V and draws about 16 nW at 1.2 V and 37 °C.
+
+A zero-VGS PMOS pseudo-resistor conducts a subthreshold current I_S that charges one of two
+capacitor banks from VSS to VPTAT, a voltage proportional to absolute temperature. A
+comparator biased from a replica of the sensing device ends each ramp and a toggle swaps the
+banks, so OUT changes level once per ramp and has a 50 % duty cycle:
+
+    P = 2 (C_eff VPTAT / I_S + t_d),        1/P = A T^-0.5 exp(-B/T)
+
+C_eff is the charge that a bank takes per ramp over its swing and t_d the comparator's delay.
+The trim fits A and B at 25 and 50 °C and solves T from a measured period.
+
+.. code-block:: text
+
+          VDD
+           |
+     +-----+------+  VPTAT     +------------- osc_core (drawn) -------------+
+     | ptat_gen   |----------->|  +-----------+  ISNS   +----------------+  |
+     | self-biased|  VCAS      |  | sense_src |-------->| cap_bank       |  |
+     | + start-up |----------->|  |  + replica|  RAMP   | CA, CB and     |  |
+     +------------+            |  +-----------+--+      | their switches |  |
+           | RDY               |        ICMP    v       +----------------+  |
+           |                   |  VPTAT --> comparator + Schmitt --> CMP  ^ |
+           |                   +-------------------------------------|----|-+
+           |                                                 CMP     v    | nine gate lines
+           +------------------------------------------------------> toggle -+ (RDY, SPEED in)
+                                                                      | PHI
+                                                                      +--> out_buf --> OUT
+
+     OUT --> therm_counter (sg13g2_stdcell, CLK) --> COUNT[23:0], VALID, OVERFLOW
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 0.9 to 1.32 V
+     - the only supply
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - SPEED
+     - input
+     - VDD logic
+     - 0 selects the 1x bank (0.5 pF, fast conversion), 1 the 4x bank (2 pF)
+   * - OUT
+     - output
+     - VDD logic
+     - period P(T), 50 % duty, drives the counter input and up to 20 fF of wire
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supply
+     - 0.9 to 1.32 V
+   * - temperature
+     - 0 to 70 °C
+   * - corners verified
+     - tt (1.2 V, 37 °C), slow (ss, wcs passives, 0.9 V, 0 °C), fast (ff, bcs passives,
+       1.32 V, 70 °C)
+   * - OUT load
+     - the counter's input and 20 fF of wire
+
+Results
+-------
+
+RESULTS_TABLE
+
+Main curves
+-----------
+
+.. image:: period_vs_temperature.png
+
+The period against temperature in both speeds at the three corners: markers are the whole
+sensor (records/sweep.csv, make sweep), lines the model with its parameters from the block
+benches at each corner (records/model_curve.csv, make model-curve).
+
+.. image:: trimmed_error.png
+
+Trimmed error at 20, 37 and 60 °C over 20 fixed-seed mismatch samples at tt in 1x, each
+sample trimmed at its own 25 and 50 °C periods (records/trim_mismatch.csv, make
+trim-mismatch, extracted core).
+
+.. image:: resolution.png
+
+Resolution of one 1x conversion against temperature at tt, an estimate from .noise of the
+sensing current and of the comparator at its trip point, turned into period jitter
+(records/resolution.csv, make resolution, schematic blocks).
+
+.. image:: osc_core_layout.png
+
+The drawn oscillator core, 119.2 by 84.0 µm: eight 0.5 pF MIM units in a common-centroid
+array with a ring of dummies over the sensing pair, its replica and the comparator.
+
+Blocks
+------
+
+Each block's equation is given with the model's value beside the transistors' at 0, 37 and
+70 °C at tt (records/model_blocks.csv, make model-blocks: the generator and the sensing pair
+as schematics, C_eff and t_d on the extracted core with the schematic toggle). The model
+takes its parameters at 37 °C, with B_S and M_S fitted to I_S at 0, 37 and 70 °C.
+
+BLOCK_VALUES
+
+**ptat_gen** is a self-biased subthreshold current loop (a pair at a current-density ratio
+of 2, a PMOS mirror and a zero-VGS degeneration device) with a cascoded output branch into
+a stack of subthreshold PMOS diodes at a density ratio, so that
+
+    VPTAT(T) = VPTAT_REF T / T_REF
+
+A start-up injector conducts only while the loop is off and is held off by a stacked device.
+VCAS, about 0.42 V below VDD, biases the sensing cascode, and RDY rises once a loop copy has
+charged a 54 fF delay capacitor and falls again if the supply sags. The generator's loop
+gain, start-up time and injector leakage are signed rows (ptat bench).
+
+**sense_src** is the sensing pseudo-resistor, two 200/2 µm PMOS in series with each gate on
+its source side, under a cascode biased from VCAS, and a replica of the same size whose
+current ICMP biases the comparator:
+
+    I_S(T) = I_S_REF (T/T_REF)^M_S exp(B_S (1/T_REF - 1/T))
+
+**cap_bank** holds banks A and B of four 0.5 pF MIM units each (1x is one unit, 4x all four),
+their steering, reset, join and hold switches as stacked minimum NMOS, and the RAMP clamp.
+C_eff is the charge that a bank takes per ramp over its swing, measured as the integral of
+the sensing cascode's channel current over a ramp divided by VPTAT. RAMP's own capacitance
+drops out, because it shares its charge with the fresh bank at each swap. A 95 fF Metal4
+plate on each bank's 4x units matches the routing that the extraction puts on the 1x units.
+
+**comparator** is a PMOS-input subthreshold comparator, a gain stage and a Schmitt stage with
+a current-limited input and positive feedback, every stage biased from ICMP, so that
+
+    t_d(T) = T_D_REF I_S_REF / I_S(T)
+
+stays a fixed share of the ramp. t_d is measured from RAMP crossing VPTAT to the CMP edge.
+
+**toggle** is an edge-triggered flip-flop clocked by CMP, preset while RDY is low, with
+break-before-make phases for the nine gate lines and SPEED latches that take a change only
+while their bank is in reset. **out_buf** buffers PHI onto OUT.
+
+The period of the whole sensor is then P = 2 (C_eff VPTAT / I_S + t_d).
+
+Trim procedure
+--------------
+
+Each die is measured at two temperatures at least 5 K apart, 25 and 50 °C in the
+verification, in the speed that it will use. The trim tool fits A and B of
+1/P = A T^-0.5 exp(-B/T) and solves T = B / ln(A T^-0.5 P) for each measured period or
+counter code (P = COUNT / f_CLK). With the tt periods of the trim bench in 1x:
+
+.. code-block:: text
+
+    $ ensign-trim --cal 25:1.919489e-3 --cal 50:5.22357e-4 --period 1.010884e-3
+    A = 3.06231056e+11
+    B = 5170.84858
+    period 0.001010884 s: 36.8072 C
+    $ ensign-trim --cal 25:1.919489e-3 --cal 50:5.22357e-4 --count 10109
+    ...
+    period 0.0010109 s: 36.8069 C
+
+Calibration temperatures are in °C and periods in seconds; --clock-hz sets the counter's
+reference clock (10 MHz by default). The tool rejects a missing, zero or negative period, a
+code given with --overflow, calibration temperatures less than 5 K apart, a fit with B ≤ 0
+and a solution outside 200 to 400 K.
+
+Conversion counter
+------------------
+
+therm_counter (logic/therm_counter.sv) measures P in cycles of a reference clock. SENSOR
+passes two synchroniser flops, and the counter arms only after it has seen SENSOR low, so a
+high level at reset release is not taken for an edge. It counts CLK cycles between two rising
+edges of SENSOR and latches the count with a one-cycle VALID pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - reference clock, 10 MHz nominal, 20 ns constraint
+   * - RST_N
+     - input
+     - asynchronous reset, active low; every output is 0 after reset
+   * - SENSOR
+     - input
+     - OUT of the sensor
+   * - COUNT[23:0]
+     - output
+     - CLK cycles in the last full period, P f_CLK within one count
+   * - VALID
+     - output
+     - one CLK cycle high when COUNT is new
+   * - OVERFLOW
+     - output
+     - set when the running count saturates at 2^24 - 1, armed or not (a dead sensor), and
+       held with an all-ones COUNT; cleared by the next full period or a reset
+
+The host must discard the first two VALID counts after a change of SPEED, because the bank
+that is ramping finishes at the old speed (records/speed_change.csv). The longest period is
+the 4x period at 0 °C on the slow corner, 188.6 ms on the extracted core (a standalone run
+of the ratio bench's deck, design notes, "Newton restarts at the slow corner"), or
+1.886 million counts at 10 MHz. COUNT saturates at 16.78 million, a margin of 8.9 over the
+longest period.
+
+The counter goes through the kit's stock OpenROAD flow (flow/run.py) at 20 ns with the kit's
+slow and fast library corners and a 5 % derate. It holds 57 flops on sg13g2_stdcell. The
+worst setup slack is 15.02 ns (slow corner), the worst hold slack 0.125 ns (fast corner) and
+the router leaves no violation (signoff run, flow bench). The kit's slow library is
+characterised at 1.08 V, so timing at the sensor's 0.9 V is not covered by the flow.
+
+.. image:: therm_counter_layout.png
+
+Limitations
+-----------
+
+LIMITATIONS

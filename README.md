@@ -88,13 +88,25 @@ with numpy, scipy and pytest, and draw the core's GDS under build/):
 trimmed readings at 20, 37 and 60 °C and their errors. `make demo CORNER=fast` does the same
 at the fast corner.
 
-`make bench BENCH=func CORNER=slow` runs one bench at one corner while designing.
-`make sweep` runs the whole sensor from 0 to 70 °C at each corner into records/sweep.csv,
-and `make layout` draws the core alone.
+`make bench BENCH=func CORNER=slow` runs one bench at one corner while designing,
+`make layout` draws the core alone and `make flow` runs the conversion counter through the
+stock OpenROAD flow. The long records are make targets whose results are committed under
+records/ (records/README.rst):
+
+| target | record |
+|---|---|
+| `make sweep` | the whole sensor from 0 to 70 °C at each corner, records/sweep.csv |
+| `make model-curve` | the model's period from 0 to 70 °C in 1 °C steps at each corner, records/model_curve.csv |
+| `make model-blocks` | the model's block values beside the transistors' at 0, 37 and 70 °C, records/model_blocks.csv |
+| `make trim-mismatch` | the trimmed error over 20 fixed-seed mismatch samples at tt in 1x, records/trim_mismatch.csv |
+| `make speed-change` | SPEED changed in either half of a period, both ways, records/speed_change.csv |
+| `make resolution` | the .noise estimate of the resolution from 0 to 70 °C at tt, records/resolution.csv |
+| `make plots` | the datasheet's curves from the records |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice 45, KLayout with its Python module (named by PYTHON_EXE), Magic, Netgen and the
-IHP SG13G2 PDK under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is
+ngspice 45, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts (FLOW_HOME),
+KLayout with its Python module (named by PYTHON_EXE), Magic, Netgen and the IHP SG13G2 PDK
+under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is
 signed off. SIGNOFF OPEN means that every check that failed is listed in signoff/pending,
 which .ci/run prints with its wall and CPU time.
 
@@ -117,9 +129,12 @@ old speed.
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the levels osc_core and ensign_therm |
 | layout | the klayout.db script that draws osc_core |
-| benches | ngspice decks, and the script that runs the whole-sensor transients for signoff |
+| model | ensign_therm_model, the real-number SystemVerilog period model |
+| logic | therm_counter, the conversion counter in SystemVerilog |
+| flow | the counter's configuration for the stock OpenROAD flow, and the script that runs it |
+| benches | ngspice decks, the scripts that run the whole-sensor transients and the model for signoff, and the counter's Icarus testbenches |
 | trim | the trim tool, a Python package with a command line (`ensign-trim`) |
 | tests | unit tests; tests/cases holds the inputs that the project wrote, tests/faults the planted faults |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | records | the long sweeps that make targets write, with their configuration |
-| doc | design review, design notes, the layout picture |
+| doc | datasheet, design review, design notes, the plots and layout pictures |
