@@ -314,12 +314,14 @@ def step_divisors(process):
 
     A run that stops with "timestep too small" at a regenerative edge is run again with a
     smaller step, because the stop depends on the step sequence. At ss the comparator's
-    release after its first trip stopped the solver at 1/200, and a second attempt there
-    rarely completed, so ss gets one.
+    release after its first trip stopped the solver at 1/200, and further attempts there
+    (1/1000, 1/1250, 1/1600) stopped at the same ready edge, so ss gets one. The fast
+    corner's 25 C calibration run of the line bench stopped at 1/200 and 1/320 just after
+    the supply ramp and completed at 1/512.
     """
     if process == "ss":
         return (800,)
-    return (200, 320)
+    return (200, 320, 512)
 
 
 def ramp_time_estimate(current, temp):

@@ -119,7 +119,81 @@ Each block's equation is given with the model's value beside the transistors' at
 as schematics, C_eff and t_d on the extracted core with the schematic toggle). The model
 takes its parameters at 37 °C, with B_S and M_S fitted to I_S at 0, 37 and 70 °C.
 
-BLOCK_VALUES
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 0 °C transistors
+     - 0 °C model
+     - 37 °C transistors
+     - 37 °C model
+     - 70 °C transistors
+     - 70 °C model
+   * - VPTAT (mV)
+     - 286.2
+     - 284.3
+     - 322.8
+     - 322.8
+     - 363.0
+     - 357.1
+   * - I_S (pA)
+     - 42.75
+     - 43.72
+     - 364.2
+     - 364.2
+     - 2024
+     - 2004
+   * - C_eff 1x (fF)
+     - 533.2
+     - 544.3
+     - 544.3
+     - 544.3
+     - 544.6
+     - 544.3
+   * - C_eff 4x (fF)
+     - 2154
+     - 2233
+     - 2233
+     - 2233
+     - 2239
+     - 2233
+   * - t_d 1x (µs)
+     - 123.8
+     - 130.6
+     - 15.68
+     - 15.68
+     - 3.215
+     - 2.850
+   * - t_d 4x (µs)
+     - 182.4
+     - 190.5
+     - 22.87
+     - 22.87
+     - 4.648
+     - 4.156
+   * - period of the core run, 1x (µs)
+     - 7964
+     - 7339
+     - 1013
+     - 996.1
+     - 203.0
+     - 199.7
+   * - period of the core run, 4x (µs)
+     - 31567
+     - 29416
+     - 4053
+     - 4004
+     - 816.0
+     - 804.1
+
+At 37 °C the model takes the transistors' values by construction. I_S and VPTAT follow
+their laws within 2.3 % and 1.6 %. C_eff is 2.0 % (1x) and 3.5 % (4x) lower at 0 °C than
+at 37 °C, which the model's constant C_eff does not follow (the cause was not traced), and
+t_d follows I_S within 6 % at 0 °C and 11 % at 70 °C. The core run's period (the extracted
+core with bench sources for VPTAT and VCAS) is 1.7 % longer than the model at 37 °C,
+because the drawn sensing pair conducts that much less than the schematic pair from which
+I_S is taken, and 8.5 % longer at 0 °C, where the errors of I_S, C_eff and VPTAT add up. The
+model's agreement with the whole sensor is signed at 37 °C only (model_agreement).
 
 **ptat_gen** is a self-biased subthreshold current loop (a pair at a current-density ratio
 of 2, a PMOS mirror and a zero-VGS degeneration device) with a cascoded output branch into
@@ -217,8 +291,9 @@ edges of SENSOR and latches the count with a one-cycle VALID pulse.
 
 The host must discard the first two VALID counts after a change of SPEED, because the bank
 that is ramping finishes at the old speed (records/speed_change.csv). The longest period is
-the 4x period at 0 °C on the slow corner, 188.6 ms on the extracted core (a standalone run
-of the ratio bench's deck, design notes, "Newton restarts at the slow corner"), or
+the 4x period at 0 °C on the slow corner, 188.6 ms on the extracted core before its bank
+balancing (a standalone run of the whole sensor with chgtol 1e-17, design notes, "Newton
+restarts at the slow corner"), or
 1.886 million counts at 10 MHz. COUNT saturates at 16.78 million, a margin of 8.9 over the
 longest period.
 
@@ -233,4 +308,20 @@ characterised at 1.08 V, so timing at the sensor's 0.9 V is not covered by the f
 Limitations
 -----------
 
-LIMITATIONS
+- The slow corner (ss, 0.9 V, 0 °C) has no whole-sensor figure. The transistor-level runs
+  stop in ngspice at the first regenerative events (the ready edge, the comparator's trips)
+  because the kit's OSDI devices restart a rejected step from the failed Newton iterate
+  (design notes, "Newton restarts at the slow corner"). One standalone 4x run at 0 °C, on
+  the core before its bank balancing and with chgtol 1e-17, completed and gave 188.6 ms with
+  a 50.09 % duty cycle. The rows that need the slow corner are
+  listed as open in signoff/pending.
+- The generator's loop current is set by a zero-VGS device, 4.5 pA at slow and 0 °C. Over
+  10 mismatch samples at slow it settles in up to 5 ms, against 383 µs at the nominal point.
+- The off switches of the banks leak 1.4 % of I_S at tt and 3.4 % at fast (schematic
+  cap_bank), against the 1 % budget. The leakage is inside every trimmed figure above.
+- The resolution estimate is from .noise at the comparator's trip point and of the sensing
+  current over one ramp; ngspice has no periodic noise analysis. It misses the 0.02 °C
+  stretch goal above 40 °C in 1x, and the bench gives no estimate at 0 and 10 °C at tt.
+- The counter's flow is timed at the kit's library corners (1.08 V slow, 1.32 V fast), not
+  at the sensor's 0.9 V.
+- After a change of SPEED the host must discard the first two counts.

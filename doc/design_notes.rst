@@ -347,3 +347,13 @@ about a tenth of each whole-sensor run's device evaluations. The decks now load 
 the flop's D stage alone (its two input devices at the cell's sizes) and 20 fF of wire. The
 ratio bench at tt (signoff sim, on the core before the bank balancing) read 1010.6 and
 4035.0 µs, against 1011 and 4035 µs with the whole flop in the previous CI run.
+
+Third attempt at tt and fast
+----------------------------
+
+In the clean-clone CI run after the bank balancing, the line bench's 25 °C calibration run
+at the fast corner (1.2 V, 1x) stopped with "timestep too small" at 103.5 µs, just after
+the supply ramp, at both the first (1/200 of the period) and the second (1/320) step size,
+so the bench gave no figure at fast, where it had read 0.35 °C/V before. The same deck
+completed past the start-up at 1/512 and at 1/800 in standalone runs. tt and fast runs now
+get a third attempt at 1/512, which costs nothing while the first two complete.

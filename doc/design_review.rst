@@ -119,9 +119,12 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        the host solves with the new speed's fit and reads 8 to 25 °C hot.
      - minor
      - The host discards the first two VALID counts after any change of SPEED. The counter
-       bench will check it with changes in both halves of the period.
-     - counter bench (not built yet)
-     - not built yet (pending with the counter).
+       bench checks it with changes in both halves of the period.
+     - counter_bench; make speed-change on the whole sensor at tt
+     - counter_bench 0 failures; on the whole sensor the first two periods after a change in
+       the low half of OUT and the first after one in the high half differ from the new
+       speed's period, and the third is within 0.2 % in all four cases
+       (records/speed_change.csv).
    * - C2
      - Waiting for RDY leaves the generator only a fraction of a fast-corner period to settle,
        because the first full period must end within two periods of the ramp's end.
@@ -185,9 +188,11 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
    * - R17
      - C_eff and t_d taken from the bare schematics miss the wiring of the extracted core.
      - blocks model_agreement
-     - Measure both on the extracted osc_core with the schematic toggle.
+     - Measure both on the extracted osc_core with the schematic toggle: C_eff as the charge
+       of the sensing cascode's channel current over a ramp divided by VPTAT, t_d from RAMP
+       crossing VPTAT to the CMP edge.
      - model_agreement
-     - open: the model is not built yet.
+     - R17_RESULT
    * - R18
      - A command bench gets the extracted core only if osc_core is in its cell list, and the
        old sweep script included cells/osc_core.spice itself.

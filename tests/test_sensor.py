@@ -328,13 +328,17 @@ def test_stopped_run_is_repeated_with_a_smaller_step(tmp_path):
 def test_run_that_stops_at_every_step_fails(tmp_path):
     runner = sensor.Runner(tmp_path, "", "netlist.spice", "tt", workers=1)
     runner.estimate = lambda point: (1e-3, 3.6e-10)
+    decks = []
 
     def ngspice(deck, name):
+        decks.append(deck)
         raise sensor.BenchError("ngspice failed at run: timestep too small")
 
     runner.ngspice = ngspice
     with pytest.raises(sensor.BenchError, match="every step size"):
         runner.simulate(sensor.Point(37.0, 1.2, 1))
+    steps = [float(deck.split("tran ")[1].split()[0]) for deck in decks]
+    assert steps == pytest.approx([1e-3 / 200, 1e-3 / 320, 1e-3 / 512], rel=1e-3)
 
 
 def test_bank_node_follows_the_view():
