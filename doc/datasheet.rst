@@ -83,7 +83,183 @@ Operating conditions
 Results
 -------
 
-RESULTS_TABLE
+Every figure is from the clean-clone CI run of commit 1af17be (signoff run of signoff/ensign_therm.toml and
+signoff/osc_core.toml). The view says what was simulated: the whole-sensor rows simulate the
+extracted core with the schematic generator, toggle and output buffer. The slow corner is
+ss, 0.9 V and 0 °C, the fast corner ff, 1.32 V and 70 °C. "stops" means that a transient of
+the bench stopped with ngspice's "timestep too small" and the row has no figure there
+(Limitations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - View
+     - tt
+     - fast
+     - slow
+   * - function (-dlnP/dT, worse speed)
+     - at least 2 %/°C
+     - extracted
+     - 5.22
+     - 3.87
+     - stops
+   * - trim_error (20, 37, 60 °C after trim at 25 and 50 °C)
+     - at most 1.5 °C
+     - extracted
+     - 0.40
+     - 0.29
+     - stops
+   * - speed_ratio
+     - 3.8 to 4.2
+     - extracted
+     - 3.998
+     - 3.980
+     - stops
+   * - line_sensitivity
+     - at most 1.5 °C/V
+     - extracted
+     - 0.33
+     - 0.36
+     - stops
+   * - power (1x)
+     - at most 30 nW
+     - extracted
+     - 16.2
+     - 
+     - 
+   * - startup (first full period after the ramp)
+     - at most 2 periods
+     - extracted
+     - 1.66
+     - 1.22
+     - stops
+   * - startup_restart (bank A at VDD, CMP high)
+     - at most 2 periods
+     - extracted
+     - 1.66
+     - 1.22
+     - stops
+   * - lowv_duty_1x, lowv_duty_4x (10 samples)
+     - 45 to 55 %
+     - extracted
+     - 
+     - 
+     - 2 of 10 complete: 50.08 and 50.10, 48.84 and 49.96
+   * - toggle_edges (PHI edges per CMP edge)
+     - exactly 1
+     - extracted
+     - 1
+     - 1
+     - stops
+   * - model_agreement (37 °C, worse speed)
+     - at most 3 %
+     - model against extracted
+     - 1.85
+     - 2.45
+     - 1.66
+   * - core_speed_ratio (osc_core alone)
+     - 3.8 to 4.2
+     - extracted
+     - 3.992
+     - 4.008
+     - 4.015
+   * - ptat_loop_gain
+     - at most -3 dB
+     - schematic
+     - -4.26
+     - -4.68
+     - -3.94
+   * - ptat_startup (VPTAT within 1 %)
+     - at most 500 µs
+     - schematic
+     - 8.75
+     - 0
+     - 383
+   * - ptat_startup_leak
+     - at most 1 %
+     - schematic
+     - 0.0006
+     - 0.0019
+     - 0.0007
+   * - ptat_ready_fast
+     - at most 15 µs
+     - schematic
+     - 
+     - 0
+     - 
+   * - cmp_delay (delay over half-period)
+     - at most 2 %
+     - schematic
+     - 0.80
+     - 0.99
+     - stops
+   * - bank_leak
+     - at most 1 %
+     - schematic
+     - 1.40
+     - 3.42
+     - stops
+   * - bank_match
+     - at most 0.5 %
+     - schematic
+     - 0.0006
+     - 0.0019
+     - stops
+   * - bank_ratio
+     - 3.8 to 4.2
+     - schematic
+     - 3.986
+     - 3.992
+     - stops
+   * - counter_bench (failures)
+     - 0
+     - RTL in Icarus
+     - 0
+     - 
+     - 
+   * - counter_reset (unknown output bits)
+     - 0
+     - RTL in Icarus
+     - 0
+     - 
+     - 
+   * - counter_setup_slack (slow and fast libraries, 5 % derate)
+     - at least 0 ns
+     - routed
+     - 15.02
+     - 
+     - 
+   * - counter_hold_slack
+     - at least 0 ns
+     - routed
+     - 0.125
+     - 
+     - 
+   * - counter_route (violations)
+     - 0
+     - routed
+     - 0
+     - 
+     - 
+   * - resolution, stretch, an estimate from .noise
+     - at most 0.02 °C rms
+     - schematic
+     - 0.0198
+     - 0.0280
+     - overruns
+   * - trim_error_stretch
+     - at most 1.0 °C
+     - extracted
+     - 0.40
+     - 0.29
+     - stops
+
+Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within -0.20 to
++0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv, extracted core). The periods of
+the whole sensor are 1014.9 and 4057.4 µs at tt and 44.9 and 178.8 µs at fast (ratio
+bench), and the supply current at tt in 1x is 13.5 nA.
 
 Main curves
 -----------
@@ -91,8 +267,10 @@ Main curves
 .. image:: period_vs_temperature.png
 
 The period against temperature in both speeds at the three corners: markers are the whole
-sensor (records/sweep.csv, make sweep), lines the model with its parameters from the block
-benches at each corner (records/model_curve.csv, make model-curve).
+sensor with the schematic core, recorded before the layout was linked (records/sweep.csv,
+make sweep), lines the model with its parameters from the block benches on the extracted
+core at each corner (records/model_curve.csv, make model-curve). Four slow runs of the sweep
+stopped and are left out.
 
 .. image:: trimmed_error.png
 
@@ -238,17 +416,19 @@ Trim procedure
 Each die is measured at two temperatures at least 5 K apart, 25 and 50 °C in the
 verification, in the speed that it will use. The trim tool fits A and B of
 1/P = A T^-0.5 exp(-B/T) and solves T = B / ln(A T^-0.5 P) for each measured period or
-counter code (P = COUNT / f_CLK). With the tt periods of the trim bench in 1x:
+counter code (P = COUNT / f_CLK). With the tt periods of the trim bench in 1x (clean-clone
+CI run, extracted core):
 
 .. code-block:: text
 
-    $ ensign-trim --cal 25:1.919489e-3 --cal 50:5.22357e-4 --period 1.010884e-3
-    A = 3.06231056e+11
-    B = 5170.84858
-    period 0.001010884 s: 36.8072 C
-    $ ensign-trim --cal 25:1.919489e-3 --cal 50:5.22357e-4 --count 10109
-    ...
-    period 0.0010109 s: 36.8069 C
+    $ ensign-trim --cal 25:1.927549e-3 --cal 50:5.24361e-4 --period 1.014868e-3
+    A = 3.06377371e+11
+    B = 5172.24032
+    period 0.001014868 s: 36.8087 C
+    $ ensign-trim --cal 25:1.927549e-3 --cal 50:5.24361e-4 --count 10149
+    A = 3.06377371e+11
+    B = 5172.24032
+    period 0.0010149 s: 36.8081 C
 
 Calibration temperatures are in °C and periods in seconds; --clock-hz sets the counter's
 reference clock (10 MHz by default). The tool rejects a missing, zero or negative period, a

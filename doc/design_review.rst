@@ -139,13 +139,17 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        tt 25 and 37 °C 4x, slow 0 °C in both speeds, every lowv sample at slow).
      - blocks every slow row
      - The estimator copy of sense_src left the transients (the step now comes from a
-       separate run of the pair), the counter flop sits on a constant supply, abstol is a
-       thousandth of I_S, the largest step is 1/800 of the 1x period at ss and 1/200
-       elsewhere, and a stopped run is repeated once at 1/1.6 of the step. The stops at slow
-       remain (design notes, "Slow corner not simulated through").
+       separate run of the pair), OUT is loaded by the counter flop's D stage on a constant
+       supply, abstol is a thousandth of I_S, the largest step is 1/800 of the 1x period at
+       ss and 1/200 elsewhere, a stopped run at tt or fast is repeated at 1/320 and 1/512,
+       and a bench ends its other runs at the first run that stops.
      - every whole-sensor bench at tt, slow and fast; make sweep
-     - tt and fast complete in every bench (make sweep: 16 of 16 at each); at slow 12 of 16
-       sweep runs complete and 0 °C in both speeds, 20 °C 1x and 50 °C 4x stop. Open.
+     - tt and fast complete in every bench, with a third step size for runs that stop twice.
+       At slow the stops remain: ngspice restarts a rejected step from the failed Newton
+       iterate of the kit's OSDI devices, and at picoampere nodes that iterate does not
+       recover (design notes, "Newton restarts at the slow corner"). In the clean-clone CI
+       run 2 of 10 lowv samples and the model bench at 37 °C complete at slow; the 0 to
+       20 °C runs stop. Open.
    * - R12
      - make demo stops at tt because 4 of its 10 runs stop.
      - blocks the main job
@@ -192,7 +196,8 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        of the sensing cascode's channel current over a ramp divided by VPTAT, t_d from RAMP
        crossing VPTAT to the CMP edge.
      - model_agreement
-     - R17_RESULT
+     - model_agreement 1.85 % at tt, 2.45 % at fast and 1.66 % at slow (the worse speed,
+       clean-clone CI run), met at every corner.
    * - R18
      - A command bench gets the extracted core only if osc_core is in its cell list, and the
        old sweep script included cells/osc_core.spice itself.

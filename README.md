@@ -37,44 +37,59 @@ measured period. SPEED selects a 1x (0.5 pF) or 4x (2 pF) bank.
 Every figure below is from .ci/run on a clean clone: `signoff run signoff/ensign_therm.toml`
 and, for core_speed_ratio, `signoff run signoff/osc_core.toml`. The whole-sensor rows
 simulate the extracted osc_core (capacitance only) with the schematic ptat_gen, toggle and
-out_buf. The ptat, cmp, bank and noise rows are block benches on the schematic. The slow
-corner is ss, 0.9 V, 0 °C and the fast corner ff, 1.32 V, 70 °C.
+out_buf. The ptat, cmp, bank and noise rows are block benches on the schematic, the model
+row compares the real-number model in Icarus, its parameters from block runs on the
+extracted core, with the whole sensor, and the counter rows judge its RTL and its routed
+block. The slow corner is ss, 0.9 V, 0 °C and the fast corner ff, 1.32 V, 70 °C.
 
-| row | limit | tt | fast | slow |
-|---|---|---|---|---|
-| function (-dlnP/dT, worse speed) | at least 2 %/°C | 5.20 | 3.86 | stops |
-| trim_error (20, 37, 60 °C after trim at 25 and 50 °C) | at most 1.5 °C | 0.41 | 0.30 | stops |
-| speed_ratio | 3.8 to 4.2 | 3.993 | 3.972 | 4.004 |
-| line_sensitivity | at most 1.5 °C/V | 0.33 | 0.35 | stops |
-| power (1x) | at most 30 nW | 16.3 | | |
-| startup (first full period after the ramp) | at most 2 periods | 1.66 | 1.22 | stops |
-| startup_restart (bank A at VDD, CMP high) | at most 2 periods | 1.66 | 1.22 | stops |
-| lowv_duty_1x, lowv_duty_4x (10 samples) | 45 to 55 % | | | 1 of 10 completes: 50.2 and 98.0 |
-| toggle_edges (PHI edges per CMP edge) | exactly 1 | 1 | 1 | 1 |
-| core_speed_ratio (osc_core alone) | 3.8 to 4.2 | 3.987 | 4.004 | 4.012 |
-| ptat_loop_gain (schematic) | at most -3 dB | -4.26 | -4.68 | -3.94 |
-| ptat_startup (schematic, VPTAT within 1 %) | at most 500 µs | 8.75 | 0 | 383 |
-| ptat_startup_leak (schematic) | at most 1 % | 0.0006 | 0.0019 | 0.0007 |
-| ptat_ready_fast (schematic) | at most 15 µs | | 0 | |
-| cmp_delay (schematic, delay over half-period) | at most 2 % | 0.80 | 0.99 | stops |
-| bank_leak (schematic) | at most 1 % | 1.40 | 3.42 | stops |
-| bank_match (schematic) | at most 0.5 % | 0.0006 | 0.0019 | stops |
-| bank_ratio (schematic) | 3.8 to 4.2 | 3.986 | 3.992 | stops |
-| resolution, stretch, an estimate from .noise (schematic) | at most 0.02 °C rms | 0.0198 | 0.0280 | overruns |
+| row | limit | view | tt | fast | slow |
+|---|---|---|---|---|---|
+| function (-dlnP/dT, worse speed) | at least 2 %/°C | extracted | 5.22 | 3.87 | stops |
+| trim_error (20, 37, 60 °C after trim at 25 and 50 °C) | at most 1.5 °C | extracted | 0.40 | 0.29 | stops |
+| speed_ratio | 3.8 to 4.2 | extracted | 3.998 | 3.980 | stops |
+| line_sensitivity | at most 1.5 °C/V | extracted | 0.33 | 0.36 | stops |
+| power (1x) | at most 30 nW | extracted | 16.2 |  |  |
+| startup (first full period after the ramp) | at most 2 periods | extracted | 1.66 | 1.22 | stops |
+| startup_restart (bank A at VDD, CMP high) | at most 2 periods | extracted | 1.66 | 1.22 | stops |
+| lowv_duty_1x, lowv_duty_4x (10 samples) | 45 to 55 % | extracted |  |  | 2 of 10 complete: 50.08 and 50.10, 48.84 and 49.96 |
+| toggle_edges (PHI edges per CMP edge) | exactly 1 | extracted | 1 | 1 | stops |
+| model_agreement (37 °C, worse speed) | at most 3 % | model against extracted | 1.85 | 2.45 | 1.66 |
+| core_speed_ratio (osc_core alone) | 3.8 to 4.2 | extracted | 3.992 | 4.008 | 4.015 |
+| ptat_loop_gain | at most -3 dB | schematic | -4.26 | -4.68 | -3.94 |
+| ptat_startup (VPTAT within 1 %) | at most 500 µs | schematic | 8.75 | 0 | 383 |
+| ptat_startup_leak | at most 1 % | schematic | 0.0006 | 0.0019 | 0.0007 |
+| ptat_ready_fast | at most 15 µs | schematic |  | 0 |  |
+| cmp_delay (delay over half-period) | at most 2 % | schematic | 0.80 | 0.99 | stops |
+| bank_leak | at most 1 % | schematic | 1.40 | 3.42 | stops |
+| bank_match | at most 0.5 % | schematic | 0.0006 | 0.0019 | stops |
+| bank_ratio | 3.8 to 4.2 | schematic | 3.986 | 3.992 | stops |
+| counter_bench (failures) | 0 | RTL in Icarus | 0 |  |  |
+| counter_reset (unknown output bits) | 0 | RTL in Icarus | 0 |  |  |
+| counter_setup_slack (slow and fast libraries, 5 % derate) | at least 0 ns | routed | 15.02 |  |  |
+| counter_hold_slack | at least 0 ns | routed | 0.125 |  |  |
+| counter_route (violations) | 0 | routed | 0 |  |  |
+| resolution, stretch, an estimate from .noise | at most 0.02 °C rms | schematic | 0.0198 | 0.0280 | overruns |
+| trim_error_stretch | at most 1.0 °C | extracted | 0.40 | 0.29 | stops |
 
 "stops" means that a transient of the bench stops with ngspice's "timestep too small", so
-the row has no figure at that corner (design notes, "Slow corner not simulated through").
-The one lowv sample that completes reads 98.0 % in 4x because of a second PHI edge soon
-after a trip. The 1x and 4x periods of the whole sensor are 1011 µs and 4035 µs at tt,
-44.7 µs and 178 µs at fast and 47.1 ms and 189 ms at slow (ratio bench). The model,
-the conversion counter and its flow are not built yet, so model_agreement and the
-counter's rows have no bench. The drawn core measures 119.2 by 84.0 µm and carries 985 fF of
-extracted wiring. .ci/run took 2757 s of wall time and 273 CPU-minutes on the 8-core design
-machine.
+the row has no figure at that corner (design notes, "Newton restarts at the slow corner").
+At slow the model bench's whole-sensor runs at 37 °C and 2 of the 10 lowv samples complete.
+The 1x and 4x periods of the whole sensor are 1014.9 µs and 4057.4 µs at tt and 44.9 µs and
+178.8 µs at fast (ratio bench). The drawn core measures 119.2 by 84.0 µm, and its two banks
+agree within 0.003 % (design notes, "Banks unequal on the drawn core"). The planted faults
+in the generator, the layout and the counter are caught; the comparator fault moves
+cmp_delay from 0.80 to 2.68 % at tt but is not counted, because that row has no slow
+figure. .ci/run (commit 1af17be) took 3063 s of wall time and 239 CPU-minutes on the 8-core
+design machine, with `make trim-mismatch` still running on three cores for its first minutes;
+both configurations ended as they should (ensign_therm SIGNOFF OPEN with every miss listed,
+osc_core SIGNOFF PASS), and 173 unit tests passed.
 
-The rows that are not met, and the parts that are not built yet, are listed in
-signoff/pending with their reasons. records/sweep.csv holds the whole sensor from 0 to
-70 °C at each corner (records/README.rst).
+Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within
+-0.20 to +0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv), and the model's period
+curves sit beside the sweep in doc/period_vs_temperature.png. The datasheet (doc/datasheet.rst)
+holds the curves, the block equations with the model's values beside the transistors' and
+the counter's interface. The rows that are not met are listed in signoff/pending with their
+reasons.
 
 ## Use
 
