@@ -473,8 +473,7 @@ The host must discard the first two VALID counts after a change of SPEED, becaus
 that is ramping finishes at the old speed (records/speed_change.csv). The longest period is
 the 4x period at 0 °C on the slow corner, 188.6 ms on the extracted core before its bank
 balancing (a standalone run of the whole sensor with chgtol 1e-17, design notes, "Newton
-restarts at the slow corner"), or
-1.886 million counts at 10 MHz. COUNT saturates at 16.78 million, a margin of 8.9 over the
+restarts at the slow corner"), or 1.886 million counts at 10 MHz. COUNT saturates at 16.78 million, a margin of 8.9 over the
 longest period.
 
 The counter goes through the kit's stock OpenROAD flow (flow/run.py) at 20 ns with the kit's
@@ -488,13 +487,13 @@ characterised at 1.08 V, so timing at the sensor's 0.9 V is not covered by the f
 Limitations
 -----------
 
-- The slow corner (ss, 0.9 V, 0 °C) has no whole-sensor figure. The transistor-level runs
-  stop in ngspice at the first regenerative events (the ready edge, the comparator's trips)
-  because the kit's OSDI devices restart a rejected step from the failed Newton iterate
-  (design notes, "Newton restarts at the slow corner"). One standalone 4x run at 0 °C, on
-  the core before its bank balancing and with chgtol 1e-17, completed and gave 188.6 ms with
-  a 50.09 % duty cycle. The rows that need the slow corner are
-  listed as open in signoff/pending.
+- At the slow corner (ss, 0.9 V) most whole-sensor runs from 0 to 20 °C stop in ngspice at
+  their first regenerative events (the ready edge, the comparator's trips), because ngspice
+  restarts a rejected step of the kit's OSDI devices from the failed Newton iterate (design
+  notes, "Newton restarts at the slow corner"). The model bench's runs at 37 °C and 2 of the
+  10 lowv samples at 0 °C complete. One standalone 4x run at 0 °C, on the core before its
+  bank balancing and with chgtol 1e-17, completed and gave 188.6 ms with a 50.09 % duty
+  cycle. The rows that need the slow corner are listed as open in signoff/pending.
 - The generator's loop current is set by a zero-VGS device, 4.5 pA at slow and 0 °C. Over
   10 mismatch samples at slow it settles in up to 5 ms, against 383 µs at the nominal point.
 - The off switches of the banks leak 1.4 % of I_S at tt and 3.4 % at fast (schematic

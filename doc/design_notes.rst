@@ -135,15 +135,18 @@ detector, and the slow corner's whole-sensor rows stay open in signoff/pending.
 Newton restarts at the slow corner
 ----------------------------------
 
-A closer look at the stops of the slow corner found one mechanism behind them. Every device of
-the kit is PSP, loaded into ngspice through OSDI, and OSDI devices take the node voltages of
-the last Newton iterate as their starting point (the prev_solve of osdiload.c, with no
-predictor from the accepted states). When a time step is rejected because Newton failed, the
-shorter retry therefore starts from the failed iterate rather than from the last accepted
-point. At the slow corner the high-impedance nodes of the generator, the sensing pair and the
-comparator bias carry picoamperes, so a failed iterate leaves them far from any solution, and
-every retry down to 4.6e-17 s then fails too. The node that ngspice names (n2 of the
-generator in almost every run) is only the first one it checks.
+A closer look at the stops of the slow corner points to one mechanism behind them. Every
+MOS device of the kit is PSP, loaded into ngspice through OSDI, and OSDI devices take the
+node voltages of the last Newton iterate as their starting point (the prev_solve of
+osdiload.c, with no predictor from the accepted states), while the transient loop
+(dctran.c) only shortens the step after a failed Newton solve. The shorter retry therefore
+starts from the failed iterate rather than from the last accepted point. In every stop at
+slow each retry down to 4.6e-17 s failed as well, which no accepted state would explain,
+so the iterate that the retries start from is taken to be the one that cannot recover; the
+picoampere nodes of the generator, the sensing pair and the comparator bias give Newton the
+least to hold them. ngspice names the generator's node n2 in almost every stop, but the
+stops moved with changes elsewhere (the ready detector, the counter's load), so that name is
+no guide to the cause.
 
 The step that starts it is the largest step (1/800 of the 1x period, 37 µs at 0 °C) taken
 into the onset of a regenerative event. In the saved waves of slow 0 °C 4x the ready
