@@ -267,10 +267,10 @@ Main curves
 .. image:: period_vs_temperature.png
 
 The period against temperature in both speeds at the three corners: markers are the whole
-sensor with the schematic core, recorded before the layout was linked (records/sweep.csv,
-make sweep), lines the model with its parameters from the block benches on the extracted
-core at each corner (records/model_curve.csv, make model-curve). Four slow runs of the sweep
-stopped and are left out.
+sensor with the extracted core (records/sweep.csv, make sweep), lines the model with its
+parameters from the block benches on the extracted core at each corner
+(records/model_curve.csv, make model-curve). Four slow runs of the sweep stopped (0 °C in
+both speeds, 10 and 20 °C in 4x) and are left out.
 
 .. image:: trimmed_error.png
 

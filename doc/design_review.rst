@@ -148,8 +148,9 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
        At slow the stops remain: ngspice restarts a rejected step from the failed Newton
        iterate of the kit's OSDI devices, and at picoampere nodes that iterate does not
        recover (design notes, "Newton restarts at the slow corner"). In the clean-clone CI
-       run 2 of 10 lowv samples and the model bench at 37 °C complete at slow; the 0 to
-       20 °C runs stop. Open.
+       run 2 of 10 lowv samples and the model bench at 37 °C complete at slow, and make
+       sweep on the extracted core completes 16 of 16 runs at tt and at fast and 12 of 16 at
+       slow (0 °C in both speeds and 10 and 20 °C in 4x stop). Open.
    * - R12
      - make demo stops at tt because 4 of its 10 runs stop.
      - blocks the main job

@@ -85,8 +85,10 @@ both configurations ended as they should (ensign_therm SIGNOFF OPEN with every m
 osc_core SIGNOFF PASS), and 173 unit tests passed.
 
 Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within
--0.20 to +0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv), and the model's period
-curves sit beside the sweep in doc/period_vs_temperature.png. The datasheet (doc/datasheet.rst)
+-0.20 to +0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv). The whole-sensor sweep
+from 0 to 70 °C on the extracted core completes every run at tt and fast and 12 of 16 at
+slow (records/sweep.csv), and the model's period curves sit beside it in
+doc/period_vs_temperature.png. The datasheet (doc/datasheet.rst)
 holds the curves, the block equations with the model's values beside the transistors' and
 the counter's interface. The rows that are not met are listed in signoff/pending with their
 reasons.
