@@ -4,7 +4,8 @@ ensign-therm datasheet
 ensign-therm is a temperature sensor macro for IHP SG13G2. It turns the die temperature into
 the period of a square wave on OUT, and a host counts that period with a reference clock and
 solves the temperature after a two-point trim. It runs from the rectified supply of an
-implant mote between 0.9 and 1.32 V and draws about 16 nW at 1.2 V and 37 °C.
+implant mote between 0.9 and 1.32 V and draws 16.2 nW at 1.2 V and 37 °C (power bench,
+clean-clone CI run, extracted core).
 
 A zero-VGS PMOS pseudo-resistor conducts a subthreshold current I_S that charges one of two
 capacitor banks from VSS to VPTAT, a voltage proportional to absolute temperature. A
@@ -495,12 +496,14 @@ Limitations
   bank balancing and with chgtol 1e-17, completed and gave 188.6 ms with a 50.09 % duty
   cycle. The rows that need the slow corner are listed as open in signoff/pending.
 - The generator's loop current is set by a zero-VGS device, 4.5 pA at slow and 0 °C. Over
-  10 mismatch samples at slow it settles in up to 5 ms, against 383 µs at the nominal point.
-- The off switches of the banks leak 1.4 % of I_S at tt and 3.4 % at fast (schematic
-  cap_bank), against the 1 % budget. The leakage is inside every trimmed figure above.
+  10 mismatch samples at slow it settled in up to 5006 µs, against 383 µs at the nominal
+  point (ptat bench with samples, schematic, design notes "Generator under mismatch at
+  slow").
+- The off switches of the banks leak 1.4 % of I_S at tt and 3.4 % at fast (bank bench,
+  clean-clone CI run, schematic cap_bank), against the 1 % budget. The leakage is inside every trimmed figure above.
 - The resolution estimate is from .noise at the comparator's trip point and of the sensing
   current over one ramp; ngspice has no periodic noise analysis. It misses the 0.02 °C
-  stretch goal above 40 °C in 1x, and the bench gives no estimate at 0 and 10 °C at tt.
+  stretch goal above 40 °C in 1x (records/resolution.csv), and the bench gives no estimate at 0 and 10 °C at tt.
 - The counter's flow is timed at the kit's library corners (1.08 V slow, 1.32 V fast), not
   at the sensor's 0.9 V.
 - After a change of SPEED the host must discard the first two counts.
