@@ -414,13 +414,13 @@ def current_probes(netlist_text):
 # simulations
 
 class ModelBench:
-    def __init__(self, workdir, header, netlist, process, vdd, workers=2):
+    def __init__(self, workdir, header, netlist, process, vdd, workers=2, store=None):
         self.workdir = Path(workdir)
         self.header = header
         self.netlist = netlist
         self.process = process
         self.vdd = vdd
-        self.runner = Runner(workdir, header, netlist, process, workers=workers)
+        self.runner = Runner(workdir, header, netlist, process, workers=workers, store=store)
         self.pool = ThreadPoolExecutor(max_workers=workers)
 
     def corner_header(self, temp):
@@ -600,7 +600,8 @@ def main(argv=None):
     workdir = Path(os.environ["SIGNOFF_DIR"])
     bench = ModelBench(workdir, Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                        os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_PROCESS", ""), vdd,
-                       workers=int(os.environ.get("SENSOR_WORKERS", "2")))
+                       workers=int(os.environ.get("SENSOR_WORKERS", "2")),
+                       store=sensor.default_store())
     try:
         parameters, currents, cores, transistors = bench.parameters(
             with_sensor=not (args.curve or args.blocks))

@@ -3,11 +3,13 @@
 import argparse
 import csv
 import fcntl
+import hashlib
 import os
 import re
 import subprocess
 import sys
 import threading
+from contextlib import contextmanager
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -329,9 +331,30 @@ def ramp_time_estimate(current, temp):
     return 2 * UNIT_CAP * VPTAT_37C * (temp + KELVIN) / (37.0 + KELVIN) / current
 
 
+def run_key(deck, netlist):
+    """Name of a deck's run in the store, from the deck and the cells it includes.
+
+    Comment lines of the netlist are left out, because signoff heads each bench's copy of
+    the same cells with the bench's name.
+    """
+    try:
+        cells = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {netlist}: {error}") from None
+    body = "\n".join(line for line in cells.splitlines() if not line.startswith("*"))
+    digest = hashlib.sha256(body.encode()).hexdigest()
+    return hashlib.sha256(deck.replace(str(netlist), digest).encode()).hexdigest()[:24]
+
+
+def default_store():
+    return Path(os.environ.get("SENSOR_RUNS", ROOT / "build" / "sensor_runs"))
+
+
 class Runner:
-    def __init__(self, workdir, header, netlist, process, workers=2, bank_node="xcore.xbank.ca"):
+    def __init__(self, workdir, header, netlist, process, workers=2, bank_node="xcore.xbank.ca",
+                 store=None):
         self.workdir = Path(workdir)
+        self.store = Path(store) if store else None
         self.header = header
         self.netlist = netlist
         self.process = process
@@ -343,8 +366,62 @@ class Runner:
         self.running = set()
 
     def ngspice(self, deck, name):
-        path = self.workdir / name
+        """Run a deck in its own folder, or take its result from the run store.
+
+        Benches of one corner share most of their runs (the corner's own point in both
+        speeds, the calibration points), so with a store each deck runs once: the first
+        bench to ask runs it and the others wait for its result, a stop included. A run
+        ended because its bench gave up leaves no result, so the next bench runs it.
+        """
+        if self.store is None:
+            path = self.workdir / name
+            path.mkdir(parents=True, exist_ok=True)
+            return self.run_in(path, deck, name)
+        path = self.store / run_key(deck, self.netlist)
         path.mkdir(parents=True, exist_ok=True)
+        self.link(path, name)
+        with self.claim(path, name):
+            status = path / "status"
+            if status.exists():
+                state, _, message = status.read_text().partition("\n")
+                if state == "done":
+                    return path, (path / "run.log").read_text()
+                raise BenchError(message)
+            try:
+                result = self.run_in(path, deck, name)
+            except BenchError as error:
+                if not self.abandoned.is_set():
+                    status.write_text(f"stopped\n{error}")
+                raise
+            status.write_text("done\n")
+            return result
+
+    def link(self, path, name):
+        """The bench's own folder names the run it used."""
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        entry = self.workdir / name
+        if entry.is_symlink():
+            entry.unlink()
+        if not entry.exists():
+            entry.symlink_to(path.resolve(), target_is_directory=True)
+
+    @contextmanager
+    def claim(self, path, name):
+        with (path / "lock").open("w") as handle:
+            while True:
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    break
+                except BlockingIOError:
+                    if self.abandoned.wait(1.0):
+                        raise BenchError(f"{name} not started, because another run of the bench "
+                                         "stopped") from None
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+
+    def run_in(self, path, deck, name):
         (path / "run.sp").write_text(deck)
         with self.lock:
             if self.abandoned.is_set():
@@ -682,7 +759,8 @@ def main(argv=None):
         return 1
     runner = Runner(os.environ["SIGNOFF_DIR"], Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                     netlist, os.environ.get("SIGNOFF_PROCESS", ""),
-                    workers=int(os.environ.get("SENSOR_WORKERS", "2")), bank_node=node)
+                    workers=int(os.environ.get("SENSOR_WORKERS", "2")), bank_node=node,
+                    store=default_store())
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:

@@ -360,3 +360,19 @@ the supply ramp, at both the first (1/200 of the period) and the second (1/320) 
 so the bench gave no figure at fast, where it had read 0.35 °C/V before. The same deck
 completed past the start-up at 1/512 and at 1/800 in standalone runs. tt and fast runs now
 get a third attempt at 1/512, which costs nothing while the first two complete.
+
+Runs shared between benches
+---------------------------
+
+The clean-clone CI run of commit 1af17be took 239 CPU-minutes, over the 200 that let CI
+finish within 120 minutes on a 2-core machine. Most of the whole-sensor runs of one corner
+were made more than once: at tt the corner's own point (37 °C, 1.2 V) in both speeds is run
+by the func, ratio, power, trim, line and model benches, and the 25 and 50 °C calibration
+points by trim and line, so 33 runs held 20 different decks. benches/sensor.py now keeps
+each run in build/sensor_runs under a name made from its deck and the text of the cells it
+includes, and a bench that needs a deck already run, or running, takes that result,
+including a stop. A run ended because its own bench had given up leaves no result, and the
+next bench to ask runs it. Because the figures come from the same deck, they do not change.
+The power bench at tt (signoff sim after the ratio bench, extracted core) read 16.2452 nW in
+6 s of wall time from the ratio bench's 1x run. A bench that waits for another's runs can
+take over half an hour on a 2-core machine, so the whole-sensor benches have 100 minutes.
