@@ -508,6 +508,8 @@ Limitations
   samples, schematic), which each die's trim takes up.
 - The off switches of the banks leak 1.4 % of I_S at tt and 3.4 % at fast (bank bench,
   clean-clone CI run, schematic cap_bank), against the 1 % budget. The leakage is inside every trimmed figure above.
+  A bank whose off stacks of three have a middle node held at VDD read 0.029 % at tt and
+  0.076 % at fast on the schematic (bank bench), but it is not drawn into the core yet.
 - The resolution estimate is from .noise at the comparator's trip point and of the sensing
   current over one ramp; ngspice has no periodic noise analysis. It misses the 0.02 °C
   stretch goal above 40 °C in 1x (records/resolution.csv), and the bench gives no estimate at 0 and 10 °C at tt.
