@@ -112,13 +112,13 @@ def test_op_differences():
 
 
 def test_gate_loads_restore_the_moved_gates():
-    state = {"n1": 1.0, "n2c": 0.93, "x": 1.11}
+    state = {"n1": 0.17, "n2": 1.04, "n2m": 0.5, "x": 0.025}
     cards = ptat.gate_loads(CELL_TEXT, state).splitlines()
-    assert cards[0].split()[:5] == ["xload_xm2a", "held_n2c", "xdut.n1", "held_x", "vdd"]
-    assert cards[1].split()[:5] == ["xload_xm2b", "held_n2c", "xdut.n1", "held_x", "vdd"]
+    assert cards[0].split()[:5] == ["xload_xm2a", "held_n2", "xdut.n1", "held_n2m", "0"]
+    assert cards[1].split()[:5] == ["xload_xm2b", "held_n2m", "xdut.n1", "held_x", "0"]
     original = {line.split()[0]: line.split() for line in ptat.subckt_lines(CELL_TEXT)[1:-1]}
     assert cards[0].split()[5:] == original["xm2a"][5:]
     assert cards[1].split()[5:] == original["xm2b"][5:]
-    assert sorted(cards[2:]) == ["vheld_n2c held_n2c 0 0.93", "vheld_x held_x 0 1.11"]
+    assert sorted(cards[2:]) == ["vheld_n2 held_n2 0 1.04", "vheld_n2m held_n2m 0 0.5", "vheld_x held_x 0 0.025"]
     with pytest.raises(ptat.BenchError):
         ptat.gate_loads(CELL_TEXT, {"n1": 0.17})
