@@ -84,7 +84,8 @@ Operating conditions
 Results
 -------
 
-Every figure is from the clean-clone CI run of commit 1af17be (signoff run of signoff/ensign_therm.toml and
+Every figure is from the clean-clone CI run of commit f007b0a, which read exactly the figures of
+the earlier run of commit 1af17be (signoff run of signoff/ensign_therm.toml and
 signoff/osc_core.toml). The view says what was simulated: the whole-sensor rows simulate the
 extracted core with the schematic generator, toggle and output buffer. The slow corner is
 ss, 0.9 V and 0 °C, the fast corner ff, 1.32 V and 70 °C. "stops" means that a transient of

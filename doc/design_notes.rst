@@ -374,13 +374,126 @@ slow.
 Bank switch leakage over its budget
 -----------------------------------
 
-The bank bench (cap_bank and toggle with a real sense_src and a bench comparator, on the
-schematic) reads the channel current of the off switches on RAMP and on the ramping bank
-as 1.40% of I_S at tt and 3.42% at fast, against the 1% budget, and 0.12% at slow in 1x.
-C_eff is 506.5 fF in 1x and 2019 fF in 4x at tt, banks A and B agree within 0.002%, and the
-ratio is 3.99 at tt and fast. The minimum-length stacks still leak at 0.3 V of drain bias
-while I_S is only 0.36 nA, so the bank_leak row is open. At slow the bench's 4x run stops
-with "timestep too small" at 141.8 ms, at the second swap.
+With every bank switch a stack of two minimum NMOS, the bank bench (cap_bank and toggle with
+a real sense_src and a bench comparator, on the schematic) read the channel current of the
+off switches on RAMP and on the ramping bank as 1.40% of I_S at tt and 3.42% at fast,
+against the 1% budget, and 0.12% at slow in 1x; C_eff was 506.5 fF in 1x and 2019 fF in 4x
+at tt. At slow the bench's 4x run stopped with "timestep too small" at 141.8 ms.
+
+The toggle's claim that minimum-length NMOS leak least holds. Operating points of single
+devices at VGS = 0 and 0.3 V across (standalone ngspice, 0.15 µm wide) give 3.19 pA at tt
+for L = 0.13 µm against 15.6, 45.2 and 65.0 pA at 0.25, 0.5 and 1 µm, 157 pA at fast
+against 930, 2399 and 2924 pA, and 7.4 fA at slow against 215 fA at 0.5 µm. Wider devices
+leak more (4.19 pA at 0.3/0.13 µm at tt). Stacks of two and three minimum devices leak 1.40
+and 0.90 pA at tt and 69.6 and 45.0 pA at fast. PMOS leak least when long (0.27 pA at
+0.15/2 µm at tt, 14.9 pA at fast) but cannot pass the 0 to 0.3 V of the banks. The sensing
+pair's operating point gives I_S = 0.364 nA at tt and 7.51 nA at fast; at slow it does not
+converge, and the bench's transients carry 8.9 pA.
+
+DC sweeps of one off stack against a ramp-side voltage from 0 to VPTAT (standalone) show
+where the leakage goes. At fast, as a share of I_S over the middle half of the ramp, a
+stack of two takes 0.85%, three 0.56% and four 0.42%. A middle node tied to the ramp's
+side, as a T-switch is usually drawn, hands the lower device's whole current to the ramp
+(1.74%, about that of one device, 1.79%). A middle node held high instead, with two off
+devices between it and the ramp, turns the current round and all but stops it: -0.021% over
+the middle half and -0.12% over the whole ramp at fast, most of it at the ramp's start,
+where the two devices still see VGS = 0; a few kT/q later their gate is below their source.
+Such a node must be held from a source that is high whenever the stack is off, and the
+holding device must not touch the ramp when the stack is on. That suits the reset and
+clamp stacks, which end on VSS, but not the steering and join stacks, whose middle nodes
+carry the ramp when they are on.
+
+The bench reads @n...[ids] of the device on the ramp's side of each stack. For the kit's PSP
+devices that is the magnitude of the channel current (one device with drain and source
+swapped reads 157 pA both ways at fast), so a current into the ramp counts as leakage too.
+
+The attempts, each measured with signoff sim of the bank bench on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - 1: stacks of three, with the second middle node of the reset stacks held from the
+       bank's steering line, of the hold stacks (now ending on the hold line, so that in 1x
+       they park the unused units at HA less a threshold and the join sees the ramp against
+       a high node) from the join line, and of the clamp from both steering lines, each
+       through a diode-connected NMOS
+     - leak 0.257% at tt and 0.633% at fast (the steering stacks 0.57%, each held stack
+       0.02%), match 0.0012% and 0.0020%, ratio 3.987 and 3.992; at slow both speeds stop
+       with "timestep too small" (1x at 102.8 ms)
+   * - 2: as 1, and the steering stacks' middle nodes held in reset by an NMOS guard stack
+       from the reset line, itself held from the steering line (the bench also counts the
+       guard)
+     - 0.113% at fast; at tt the 4x run stops at 5.08 ms, at its last swap after the three
+       crossings (it printed 0.035% in 1x and 0.043% in 4x), so signoff takes no figure
+   * - 3: every stack of the original made three devices, nothing held
+     - 0.931% at tt, 2.267% at fast (missed)
+   * - 4: as 1, with each diode replaced by a PMOS from the same line, switched by the
+       complementary line, its well on the node it holds, so that the held nodes are driven
+       hard
+     - 0.258% at tt, 0.635% at fast, match 0.0008% and 0.0007%, ratio 3.986 and 3.991; three
+       mismatch samples at fast read 0.49, 1.00 and 0.59%, because the steering stacks
+       spread with their thresholds; at slow the 1x run stops at 86.3 ms
+   * - 5: as 4, with stacks of four on the steering (instrumented copy of the deck, not
+       signoff)
+     - 0.49% at fast; the slow copy described below stops at 33.80 ms
+   * - 6: as 4, with the steering stacks' second middle nodes held in reset by a PMOS from
+       the bank's reset line, gated by its steering line, bulk on VDD (cap_bank gains a VDD
+       port; the bench counts the PMOS too)
+     - 0.036% at tt, 0.095% at fast, match 0.0006% and 0.0011%, ratio 3.992 and 3.996; three
+       mismatch samples at fast read 0.13, 0.16 and 0.09%; at slow the 1x run stops at
+       101.8 ms
+   * - 7: as 6, with the reset and clamp nodes held by PMOS from VDD (one well), the clamp's
+       by one PMOS gated by CLR, and each hold stack replaced by one PMOS from the hold line,
+       gated by the join line, which parks the unused units at VDD in 1x and is far off in
+       4x (source on the low hold line, gate at VDD)
+     - 0.0286% at tt, 0.0756% at fast, match 0.0020% and 0.0034%, ratio 3.994 and 4.006;
+       three mismatch samples at fast read 0.089, 0.078 and 0.092%, match up to 0.27%; at
+       slow signoff ends the run after 30 minutes, one comparator trip into the 1x run
+
+Attempt 7 meets the budget on the schematic. At fast the four stacks that the bench counts take 0.019%
+each in 1x and 0.024% in 4x over the middle half of the ramp (the other bank's steering
+stack, the clamp, the bank's reset stack and in 1x the join), and the ramping bank's own
+steering PMOS 1e-14%; in 4x the hold PMOS takes the join's place and reads 1e-14%. Over the
+whole ramp, from the steering line's rise to its fall, the same devices take 0.43% in 1x and
+0.35% in 4x, most of it in the first quarter of the ramp and into the ramp, against 3.23%
+for the two-device stacks (instrumented copies of signoff's fast deck). C_eff in 1x falls
+from 506.5 to 497.0 fF at tt and from 466.3 to 447.6 fF at fast, close to the leakage share
+removed. A run at fast with SPEED switched from 1x to 4x and back in the middle of the run
+(a copy of the bench's fast deck) reads the same C_eff in every ramp after the first one of
+each speed (447.63 and 1793.08 fF), whose figure carries the last millivolts of the previous
+ramp, as the original bank's run does; the reset bank ends its half-period at 4.6 µV and the
+parked units sit at 1.320 V. The held nodes draw the lower device's leakage from VDD, 5.9 pA
+at tt and 0.29 nA at fast for each of the three held at a time. The held nodes also couple
+VDD into the ramp at the swaps: C_eff in 1x at tt moves by -2.4%/V between 0.9 and 1.32 V
+(-1.4%/V for the original bank, -2.1%/V for attempt 4; copies of the tt deck with the supply
+changed), which at 5 to 6 %/°C adds about 0.2 °C/V to the line sensitivity; the steering's
+held node san (sbn) should be drawn with the least diffusion.
+
+The bank bench cannot give a slow figure for attempts 1 and 4 to 7 because of its own
+estimate of the ramp time. It takes I_S from an operating point, which at ss ends in
+ngspice's transient fallback (see "Operating point of the sensing pair at ss"): 0.66 pA with
+the original bank and 0.19 pA with units parked high (op-only copies of the slow deck),
+against the 8.9 pA of the transient. The estimated ramp is then 0.20 s and 0.70 s against 16
+ms, the largest step 0.5 ms or 1.75 ms, and with 0.70 s the guard after a crossing (35 ms)
+is longer than a ramp, so the second crossing is never found even where the run does not
+stop. The original bank's 0.12% at slow came from a run at 1/32 of a ramp a step. Copies of
+the slow deck with I_S set to 8.93 pA (about 1/400 of a ramp a step, 1x only) complete for
+the original bank (0.119%) and for attempts 4 (0.028%) and 7 (0.0061%, the reset bank at 1.3
+nV at the end of its reset), and stop at 33.8 ms, at the onset of the bench comparator's
+second trip with no node of cap_bank moving, for attempts 1 and 5 (and for 1 at 1/200 and
+1/800 of a ramp). Of the parts of attempt 1, the steering with the clamp, the reset stacks
+and the parking each complete alone, while the steering, clamp and reset stacks together
+stop. The slow rows stay open as before. The bench should take I_S from a short transient of
+the pair, as benches/sensor.py does.
+
+Attempt 7 is not drawn yet, so cells/cap_bank.spice and the drawn core still hold the
+original bank of two-device stacks, and every signed figure, bank_leak among them, runs on
+that bank. Drawing it means a VDD port on cap_bank (osc_core's ports do not change), 19
+NMOS and 7 PMOS in place of 18 NMOS, and the bank bench counting the steering PMOS of the
+ramping bank and the hold PMOS in 4x. The crossings below were run on the original bank.
 
 Crossings
 ---------
@@ -506,3 +619,5 @@ next bench to ask runs it. Because the figures come from the same deck, they do 
 The power bench at tt (signoff sim after the ratio bench, extracted core) read 16.2452 nW in
 6 s of wall time from the ratio bench's 1x run. A bench that waits for another's runs can
 take over half an hour on a 2-core machine, so the whole-sensor benches have 100 minutes.
+.ci/run on a clean clone of commit f007b0a then took 137 CPU-minutes and 1770 s of wall time
+on 8 cores, with every sign-off figure equal to that of commit 1af17be.

@@ -104,8 +104,9 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
      - Every whole-sensor transient stops on a count of OUT edges, with its largest time step
        taken from a separate run of the sensing pair.
      - CI wall time, printed by .ci/run
-     - whole-sensor runs stop on a count of OUT crossings; .ci/run took 2757 s of wall time
-       and 273 CPU-minutes on 8 cores, over the 200 that a 2-core machine allows. Open.
+     - whole-sensor runs stop on a count of OUT crossings, and the benches of one corner
+       share their runs; .ci/run on a clean clone of commit f007b0a took 1770 s of wall
+       time and 137 CPU-minutes on 8 cores, under the 200 that a 2-core machine allows.
    * - R10
      - A noise bench at the comparator input alone leaves out the shot noise of I_S, the
        largest term.

@@ -79,10 +79,13 @@ The 1x and 4x periods of the whole sensor are 1014.9 µs and 4057.4 µs at tt an
 agree within 0.003 % (design notes, "Banks unequal on the drawn core"). The planted faults
 in the generator, the layout and the counter are caught; the comparator fault moves
 cmp_delay from 0.80 to 2.68 % at tt but is not counted, because that row has no slow
-figure. .ci/run (commit 1af17be) took 3063 s of wall time and 239 CPU-minutes on the 8-core
-design machine, with `make trim-mismatch` still running on three cores for its first minutes;
-both configurations ended as they should (ensign_therm SIGNOFF OPEN with every miss listed,
-osc_core SIGNOFF PASS), and 173 unit tests passed.
+figure. .ci/run on a clean clone of commit f007b0a took 1770 s of wall time and 137
+CPU-minutes on the 8-core design machine, with other simulations on up to three cores beside
+it; both configurations ended as they should (ensign_therm SIGNOFF OPEN with every miss
+listed, osc_core SIGNOFF PASS), 180 unit tests passed, and every figure equals that of the
+earlier run of commit 1af17be. The whole-sensor benches of one corner share their runs
+(design notes, "Runs shared between benches"), which brought CI from 239 to 137
+CPU-minutes.
 
 Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within
 -0.20 to +0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv). The whole-sensor sweep
