@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sensor  # noqa: E402
-from ptat import LOADS as PTAT_LOADS  # noqa: E402
 from sensor import KELVIN, BenchError, Point, Runner  # noqa: E402
 
 MODEL = ROOT / "model" / "ensign_therm_model.sv"
@@ -54,21 +53,6 @@ BLOCK_QUANTITIES = (
     ("period_core_1x", "us", 1e6),
     ("period_core_4x", "us", 1e6),
 )
-
-PTAT_DECK = """\
-ensign-therm model parameters: ptat_gen settling, {temp} C, {vdd} V
-{header}
-.include {netlist}
-xptat vdd 0 vptat vcas rdy ptat_gen
-{loads}
-.control
-set num_threads=1
-save v(vptat) v(vcas) v(rdy) v(vdd)
-tran {tstep} {tstop} uic
-wrdata ptat.txt v(vptat) v(vcas) v(rdy) v(vdd)
-.endc
-.end
-"""
 
 # the core and toggle are instantiated here, so the ramp node and the cascode's current
 # can be reached inside the extracted osc_core
@@ -414,24 +398,25 @@ def current_probes(netlist_text):
 # simulations
 
 class ModelBench:
-    def __init__(self, workdir, header, netlist, process, vdd, workers=2, store=None):
+    def __init__(self, workdir, header, netlist, process, vdd, workers=2):
         self.workdir = Path(workdir)
         self.header = header
         self.netlist = netlist
         self.process = process
         self.vdd = vdd
-        self.runner = Runner(workdir, header, netlist, process, workers=workers, store=store)
+        self.runner = Runner(workdir, header, netlist, process, workers=workers)
         self.pool = ThreadPoolExecutor(max_workers=workers)
 
     def corner_header(self, temp):
         return sensor.corner_header(self.header, temp, self.vdd)
 
     def generator(self, temp=TEMP_C):
-        deck = PTAT_DECK.format(temp=f"{temp:g}", vdd=f"{self.vdd:g}",
-                                header=self.corner_header(temp), netlist=self.netlist,
-                                loads=PTAT_LOADS, tstep=f"{PTAT_STEP:g}", tstop=f"{PTAT_STOP:g}")
+        deck = sensor.GENERATOR_DECK.format(
+            temp=f"{temp:g}", vdd=f"{self.vdd:g}", header=self.corner_header(temp),
+            netlist=self.netlist, loads=sensor.GENERATOR_LOADS, tstep=f"{PTAT_STEP:g}",
+            tstop=f"{PTAT_STOP:g}")
         path, _ = self.runner.ngspice(deck, "ptat_gen" + temp_suffix(temp))
-        time, (vptat, vcas, ready, supply) = read_columns(path / "ptat.txt", 4)
+        time, (vptat, vcas, ready, supply) = read_columns(path / "generator.txt", 4)
         if abs(supply[-1] - self.vdd) > 1e-3 * self.vdd:
             raise BenchError(f"the generator's supply ends at {supply[-1]:g} V")
         return settled_levels(time, vptat, vcas, ready, self.vdd)
@@ -449,7 +434,8 @@ class ModelBench:
         units = 1 + 3 * speed
         half_estimate = sensor.UNIT_CAP * vptat / current
         stops = []
-        for attempt, divisor in enumerate(sensor.step_divisors(self.process)):
+        for number, attempt in enumerate(sensor.attempts(self.process)):
+            tolerances = sensor.TOLERANCES[attempt.tolerances]
             deck = CORE_DECK.format(
                 temp=f"{temp:g}", vdd=f"{self.vdd:g}", speed=speed,
                 header=self.corner_header(temp), netlist=self.netlist,
@@ -458,23 +444,24 @@ class ModelBench:
                 ready=f"{CORE_READY:g}", ready_end=f"{CORE_READY + 1e-6:g}",
                 speed_volts=f"{self.vdd * speed:g}",
                 currents=" ".join(probe for probe, _ in probes),
-                abstol=f"{current * sensor.ABSTOL_SHARE:.2g}", reltol=f"{sensor.RELTOL:g}",
-                trtol=f"{sensor.TRTOL:g}", tstep=f"{2 * half_estimate / divisor:.4g}",
+                abstol=f"{tolerances.abstol_for(current):.2g}", reltol=f"{tolerances.reltol:g}",
+                trtol=f"{tolerances.trtol:g}", tstep=f"{2 * half_estimate / attempt.divisor:.5g}",
                 tstop=f"{CORE_READY + (CORE_RISES + 3) * units * half_estimate:.4g}",
                 rises=CORE_RISES, half=f"{self.vdd / 2:g}")
             name = (f"core_{sensor.speed_name(speed)}" + temp_suffix(temp)
-                    + (f"_retry{attempt}" if attempt else ""))
+                    + (f"_retry{number}" if number else ""))
             try:
                 path, _ = self.runner.ngspice(deck, name)
-            except BenchError as error:
-                stops.append(f"1/{divisor}: {error}")
+            except sensor.SolverStop as error:
+                stops.append(f"{attempt.label}: {error}")
                 continue
-            self.runner.retries[name] = attempt
+            self.runner.retries[name] = number
             time, columns = read_columns(path / "core.txt", 2 + len(probes))
             into_ramp = sum(sign * column for (_, sign), column in zip(probes, columns[2:]))
             return core_figures(time, columns[0], columns[1], into_ramp, vptat, self.vdd / 2)
-        raise BenchError(f"the core run in {sensor.speed_name(speed)} stopped at every step "
-                         f"size ({'; '.join(stops)})")
+        self.runner.retries[f"core_{sensor.speed_name(speed)}{temp_suffix(temp)}"] = len(stops)
+        raise BenchError(f"the core run in {sensor.speed_name(speed)} stopped at every attempt "
+                         f"({'; '.join(stops)})")
 
     def parameters(self, with_sensor=True):
         """The model's parameters, and the whole sensor's periods when asked for.
@@ -600,8 +587,7 @@ def main(argv=None):
     workdir = Path(os.environ["SIGNOFF_DIR"])
     bench = ModelBench(workdir, Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                        os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_PROCESS", ""), vdd,
-                       workers=int(os.environ.get("SENSOR_WORKERS", "2")),
-                       store=sensor.default_store())
+                       workers=int(os.environ.get("SENSOR_WORKERS", "2")))
     try:
         parameters, currents, cores, transistors = bench.parameters(
             with_sensor=not (args.curve or args.blocks))
@@ -649,6 +635,7 @@ def main(argv=None):
     finally:
         bench.pool.shutdown(cancel_futures=True)
         print(f"runs_retried = {sum(attempt > 0 for attempt in bench.runner.retries.values())}")
+        print(f"ngspice_cpu_s = {bench.runner.cpu_seconds:.1f}")
     return 0
 
 

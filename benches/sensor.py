@@ -3,13 +3,11 @@
 import argparse
 import csv
 import fcntl
-import hashlib
 import os
 import re
 import subprocess
 import sys
 import threading
-from contextlib import contextmanager
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,38 +16,91 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from ensign_trim import KELVIN, TrimError, fit, solve_temperature  # noqa: E402
+from ptat import LOADS as GENERATOR_LOADS  # noqa: E402
 
 RAMP_END = 100e-6
 RAMP_STEPS = 10
 UNIT_CAP = 0.505e-12
-VPTAT_37C = 0.3
 CAL_TEMPS = (25.0, 50.0)
 TRIM_CHECK_TEMPS = (20.0, 37.0, 60.0)
 LINE_SUPPLIES = (0.9, 1.0, 1.1, 1.2, 1.32)
 LINE_TEMP = 37.0
-LINE_CAL_SUPPLY = 1.2
 SWEEP_TEMPS = tuple(float(temp) for temp in range(0, 71, 10))
 SPEEDS = (0, 1)
 
-# the current tolerance of the transients as a share of I_S; 1e-15 A stopped the sensing
-# pair alone at ss and 0 C, and the default 1e-12 A is as large as I_S there
-ABSTOL_SHARE = 1e-3
+
+@dataclass(frozen=True)
+class Tolerances:
+    """Solver tolerances of a whole-sensor transient; abstol as a share of I_S where given."""
+    name: str
+    reltol: float
+    trtol: float
+    abstol: float = 0.0
+    abstol_share: float = 0.0
+
+    def abstol_for(self, current):
+        return self.abstol_share * current if self.abstol_share else self.abstol
+
 
 # on the extracted core at tt and 37 C, reltol 2e-4 with trtol 3 moved the 1x period by
 # 0.04 % and the power by 0.2 % from reltol 1e-4 with trtol 1, in half the time; reltol
 # 5e-4 let a latch flip within one long step at ss, and trtol 7 gave a second PHI edge
-RELTOL = 2e-4
-TRTOL = 3
+TOLERANCES = {
+    "bench": Tolerances("bench", reltol=2e-4, trtol=3, abstol_share=1e-3),
+    "tight": Tolerances("tight", reltol=1e-4, trtol=1, abstol=1e-15),
+}
+ABSTOL_SHARE = TOLERANCES["bench"].abstol_share
+RELTOL = TOLERANCES["bench"].reltol
+TRTOL = TOLERANCES["bench"].trtol
 
-# crossings of OUT after the supply ramp that each kind of run waits for
-PERIOD_CROSSINGS = 3
+
+@dataclass(frozen=True)
+class Attempt:
+    """One try of a run: tolerance set, largest step as a fraction of the 1x period, and
+    whether breakpoints 1 us apart are laid across the generator's ready edge."""
+    tolerances: str
+    divisor: float
+    window: bool = False
+
+    @property
+    def label(self):
+        return f"{self.tolerances} 1/{self.divisor:g}" + (" window" if self.window else "")
+
+
+# a run stopped by the solver is run again with the next attempt, because at an event the
+# stop depends on the step sequence; at ss the sets and steps alternate, so that one case
+# that stops at every step of one set gets the other (design notes, "Attempt sequence at
+# the slow corner")
+ATTEMPTS = {
+    "ss": (Attempt("bench", 800), Attempt("tight", 801), Attempt("bench", 797, True),
+           Attempt("tight", 796, True), Attempt("bench", 803), Attempt("tight", 805, True)),
+}
+DEFAULT_ATTEMPTS = (Attempt("bench", 200), Attempt("bench", 320), Attempt("bench", 512))
+
+# breakpoints across the ready edge: spacing and the window's half-width
+WINDOW_STEP = 1e-6
+WINDOW_HALF = 0.25e-3
+
+# the full period that the rows read, counted from the first after the ramp; at tt and
+# fast the first period is still settling, at ss a further period costs 47 ms of simulated
+# time in 1x and 190 ms in 4x (design notes, "First period after the ramp")
+SETTLED_PERIOD = {"ss": 0}
+DEFAULT_SETTLED_PERIOD = 1
+
+# crossings of OUT after the supply ramp that a start-up run and a SPEED change wait for
 STARTUP_CROSSINGS = 5
 CHANGE_CROSSINGS = 10
 
 # a period within this share of the new speed's own counts as settled after a SPEED change
 SETTLED = 2e-3
+
+# the generator alone, for the run's time step and ready edge: RDY rose 27 ms after the
+# ramp in one mismatch sample at ss, so the run is long and coarse
+GENERATOR_STOP = 40e-3
+GENERATOR_STEP = 5e-6
 
 # a transient from near its end state, because the operating point of the zero-VGS pair
 # fails to converge at ss and 0 C, and a tighter abstol stopped it at tt and 0 C
@@ -69,6 +120,21 @@ option abstol=1e-13
 tran 1m 120m uic
 meas tran sensing_current avg i(vest_isns) from=80m to=120m
 echo "isns_amps = $&sensing_current"
+.endc
+.end
+"""
+
+GENERATOR_DECK = """\
+ensign-therm generator settling, {temp} C, {vdd} V
+{header}
+.include {netlist}
+xptat vdd 0 vptat vcas rdy ptat_gen
+{loads}
+.control
+set num_threads=1
+save v(vptat) v(vcas) v(rdy) v(vdd)
+tran {tstep} {tstop} uic
+wrdata generator.txt v(vptat) v(vcas) v(rdy) v(vdd)
 .endc
 .end
 """
@@ -94,6 +160,7 @@ xloadn load_db out 0 0 sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.5
 xloadp load_db out counter_vdd counter_vdd sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
 cwire out 0 20f
 {preset}
+{window}
 .control
 set num_threads=1
 save v(out) v(cmp) v(phi) vsup#branch
@@ -134,6 +201,10 @@ FAILURES = ("timestep too small", "aborted", "error:", "singular matrix", "non-e
 
 class BenchError(RuntimeError):
     pass
+
+
+class SolverStop(BenchError):
+    """ngspice gave up on the time step, which another step sequence may pass."""
 
 
 @dataclass(frozen=True)
@@ -180,6 +251,21 @@ def read_wave(path):
     return Wave(time, data[:, 1], data[:, 3], data[:, 5], data[:, 7])
 
 
+def read_columns(path, count):
+    """The time axis and value columns of an ngspice wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 3:
+        raise BenchError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
+                         f"{2 * count} columns wanted")
+    time = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(time) < 0):
+        raise BenchError(f"{path} holds a broken time axis or a non-finite value")
+    return [time] + [data[:, 2 * k + 1] for k in range(count)]
+
+
 def crossings(time, value, level, after=0.0):
     """Times where value crosses level after the given time, with +1 for rising, -1 for falling."""
     above = value > level
@@ -192,15 +278,30 @@ def crossings(time, value, level, after=0.0):
     return found
 
 
-def period_and_duty(wave, half, after=RAMP_END):
-    """First full period of OUT between two like edges after the ramp, and its high share in %."""
+def settled_period(wave, half, index, after=RAMP_END):
+    """Full period of OUT number index after the ramp (0 is the first), with its start, end
+    and high share in %."""
     edges = crossings(wave.time, wave.out, half, after)
-    if len(edges) < 3:
-        raise BenchError(f"OUT crossed half supply {len(edges)} times after the ramp, 3 needed")
-    (first, sense), (middle, _), (last, _) = edges[:3]
+    wanted = 2 * index + 3
+    if len(edges) < wanted:
+        raise BenchError(f"OUT crossed half supply {len(edges)} times after the ramp, "
+                         f"{wanted} needed")
+    (first, sense), (middle, _), (last, _) = edges[2 * index:2 * index + 3]
     period = last - first
     high = middle - first if sense > 0 else last - middle
-    return period, 100.0 * high / period
+    return period, first, last, 100.0 * high / period
+
+
+def full_periods(wave, half, after=RAMP_END):
+    """Every full period of OUT after the ramp, between like edges, in order."""
+    times = [t for t, _ in crossings(wave.time, wave.out, half, after)]
+    return [end - start for start, end in zip(times[::2], times[2::2])]
+
+
+def period_and_duty(wave, half, after=RAMP_END):
+    """First full period of OUT between two like edges after the ramp, and its high share in %."""
+    period, _, _, duty = settled_period(wave, half, 0, after)
+    return period, duty
 
 
 def supply_power(wave, vdd, start, end):
@@ -260,6 +361,10 @@ def codes_after_change(wave, half, change_crossing, after=RAMP_END):
 
 def check_log(text, name):
     low = text.lower()
+    if "timestep too small" in low:
+        where = re.search(r"timestep too small; time = ([-+0-9.e]+)", low)
+        raise SolverStop(f"ngspice failed at {name}: timestep too small"
+                         + (f" at {float(where.group(1)):.4g} s" if where else ""))
     for failure in FAILURES:
         if failure in low:
             raise BenchError(f"ngspice failed at {name}: {failure}")
@@ -311,50 +416,65 @@ def supply_ramp(vdd, steps=RAMP_STEPS, rise=RAMP_END):
     return "pwl(" + " ".join(points) + ")"
 
 
+def attempts(process):
+    return ATTEMPTS.get(process, DEFAULT_ATTEMPTS)
+
+
 def step_divisors(process):
-    """Largest time step as fractions of the 1x period, one for each attempt.
-
-    A run that stops with "timestep too small" at a regenerative edge is run again with a
-    smaller step, because the stop depends on the step sequence. At ss the comparator's
-    release after its first trip stopped the solver at 1/200, and further attempts there
-    (1/1000, 1/1250, 1/1600) stopped at the same ready edge, so ss gets one. The fast
-    corner's 25 C calibration run of the line bench stopped at 1/200 and 1/320 just after
-    the supply ramp and completed at 1/512.
-    """
-    if process == "ss":
-        return (800,)
-    return (200, 320, 512)
+    """Largest steps of the attempts at a process, as fractions of the 1x period."""
+    return tuple(attempt.divisor for attempt in attempts(process))
 
 
-def ramp_time_estimate(current, temp):
-    """Expected 1x period from the sensing current, with VPTAT proportional to T."""
-    return 2 * UNIT_CAP * VPTAT_37C * (temp + KELVIN) / (37.0 + KELVIN) / current
+def settled_index(process):
+    return SETTLED_PERIOD.get(process, DEFAULT_SETTLED_PERIOD)
 
 
-def run_key(deck, netlist):
-    """Name of a deck's run in the store, from the deck and the cells it includes.
-
-    Comment lines of the netlist are left out, because signoff heads each bench's copy of
-    the same cells with the bench's name.
-    """
-    try:
-        cells = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist {netlist}: {error}") from None
-    body = "\n".join(line for line in cells.splitlines() if not line.startswith("*"))
-    digest = hashlib.sha256(body.encode()).hexdigest()
-    return hashlib.sha256(deck.replace(str(netlist), digest).encode()).hexdigest()[:24]
+def period_crossings(process):
+    """OUT crossings after the ramp that a run must reach for its settled period."""
+    return 2 * settled_index(process) + 3
 
 
-def default_store():
-    return Path(os.environ.get("SENSOR_RUNS", ROOT / "build" / "sensor_runs"))
+def breakpoint_window(centre, step=WINDOW_STEP, half=WINDOW_HALF):
+    """A bench-only source whose corners are breakpoints every step across centre."""
+    start = max(centre - half, RAMP_END)
+    count = int(round((centre + half - start) / step))
+    times = [start + k * step for k in range(count + 1)]
+    points = " ".join(f"{t:.7g} 0" for t in times)
+    lines = [f"vbreak break 0 pwl(0 0 {points})", "rbreak break 0 1g"]
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Estimate:
+    """The sensing current and the generator's levels at one temperature and supply."""
+    current: float
+    vptat: float
+    vcas: float
+    ready: float
+
+    @property
+    def period_1x(self):
+        return 2 * UNIT_CAP * self.vptat / self.current
+
+
+def generator_levels(time, vptat, vcas, ready, vdd):
+    """VPTAT and VCAS over the last quarter of the generator's run, and RDY's last rise,
+    which at the fast corner comes during the supply ramp."""
+    if time.size < 3 or time[-1] <= RAMP_END:
+        raise BenchError("the generator's run ends before the supply ramp does")
+    rises = [t for t, sense in crossings(time, ready, vdd / 2) if sense > 0]
+    if not rises or ready[-1] < vdd / 2:
+        raise BenchError(f"RDY is low at the end of the generator's run ({time[-1]:g} s)")
+    window = time >= 0.75 * time[-1]
+    level = float(np.mean(vptat[window]))
+    if not 0.05 < level < vdd:
+        raise BenchError(f"VPTAT settled at {level:g} V")
+    return level, float(np.mean(vcas[window])), rises[-1]
 
 
 class Runner:
-    def __init__(self, workdir, header, netlist, process, workers=2, bank_node="xcore.xbank.ca",
-                 store=None):
+    def __init__(self, workdir, header, netlist, process, workers=2, bank_node="xcore.xbank.ca"):
         self.workdir = Path(workdir)
-        self.store = Path(store) if store else None
         self.header = header
         self.netlist = netlist
         self.process = process
@@ -364,82 +484,36 @@ class Runner:
         self.lock = threading.Lock()
         self.abandoned = threading.Event()
         self.running = set()
+        self.estimates = {}
+        self.cpu_seconds = 0.0
 
     def ngspice(self, deck, name):
-        """Run a deck in its own folder, or take its result from the run store.
-
-        Benches of one corner share most of their runs (the corner's own point in both
-        speeds, the calibration points), so with a store each deck runs once: the first
-        bench to ask runs it and the others wait for its result, a stop included. A run
-        ended because its bench gave up leaves no result, so the next bench runs it.
-        """
-        if self.store is None:
-            path = self.workdir / name
-            path.mkdir(parents=True, exist_ok=True)
-            return self.run_in(path, deck, name)
-        path = self.store / run_key(deck, self.netlist)
+        """Run a deck in a folder of its own under the bench's folder, and add up its CPU time."""
+        path = self.workdir / name
         path.mkdir(parents=True, exist_ok=True)
-        self.link(path, name)
-        with self.claim(path, name):
-            status = path / "status"
-            if status.exists():
-                state, _, message = status.read_text().partition("\n")
-                if state == "done":
-                    return path, (path / "run.log").read_text()
-                raise BenchError(message)
-            try:
-                result = self.run_in(path, deck, name)
-            except BenchError as error:
-                if not self.abandoned.is_set():
-                    status.write_text(f"stopped\n{error}")
-                raise
-            status.write_text("done\n")
-            return result
-
-    def link(self, path, name):
-        """The bench's own folder names the run it used."""
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        entry = self.workdir / name
-        if entry.is_symlink():
-            entry.unlink()
-        if not entry.exists():
-            entry.symlink_to(path.resolve(), target_is_directory=True)
-
-    @contextmanager
-    def claim(self, path, name):
-        with (path / "lock").open("w") as handle:
-            while True:
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    break
-                except BlockingIOError:
-                    if self.abandoned.wait(1.0):
-                        raise BenchError(f"{name} not started, because another run of the bench "
-                                         "stopped") from None
-            try:
-                yield
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-
-    def run_in(self, path, deck, name):
         (path / "run.sp").write_text(deck)
-        with self.lock:
-            if self.abandoned.is_set():
-                raise BenchError(f"{name} not started, because another run of the bench stopped")
-            run = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=path, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-            self.running.add(run)
-        try:
-            text, _ = run.communicate()
-        finally:
+        with (path / "run.log").open("w") as log:
             with self.lock:
-                self.running.discard(run)
-        (path / "run.log").write_text(text)
+                if self.abandoned.is_set():
+                    raise BenchError(f"{name} not started, because another run of the bench "
+                                     "stopped")
+                run = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=path, stdout=log,
+                                       stderr=subprocess.STDOUT)
+                self.running.add(run)
+            try:
+                _, status, usage = os.wait4(run.pid, 0)
+                run.returncode = os.waitstatus_to_exitcode(status)
+            finally:
+                with self.lock:
+                    self.running.discard(run)
+            with self.lock:
+                self.cpu_seconds += usage.ru_utime + usage.ru_stime
+        text = (path / "run.log").read_text(errors="replace")
         if self.abandoned.is_set() and run.returncode != 0:
             raise BenchError(f"{name} ended, because another run of the bench stopped")
+        check_log(text, name)
         if run.returncode != 0:
             raise BenchError(f"ngspice exited with {run.returncode} at {name}")
-        check_log(text, name)
         return path, text
 
     def abandon(self):
@@ -447,19 +521,40 @@ class Runner:
         with self.lock:
             self.abandoned.set()
             for run in self.running:
-                run.kill()
+                if run.returncode is None:
+                    run.kill()
 
     def estimate(self, point):
-        deck = ESTIMATE_DECK.format(temp=f"{point.temp:g}", vdd=f"{point.vdd:g}",
-                                    header=corner_header(self.header, point.temp, point.vdd),
-                                    root=ROOT, cas=f"{point.vdd - 0.42:g}",
-                                    mid=f"{point.vdd - 0.12:g}", low=f"{point.vdd - 0.25:g}")
-        _, text = self.ngspice(deck, point.name + "_estimate")
-        current = parse_current(text)
-        return ramp_time_estimate(current, point.temp), current
+        """The point's own sensing current, VPTAT and ready edge, from the generator alone
+        and the sensing pair alone, once for each temperature and supply."""
+        key = (point.temp, point.vdd)
+        with self.lock:
+            if key not in self.estimates:
+                self.estimates[key] = (threading.Lock(), [])
+            key_lock, found = self.estimates[key]
+        with key_lock:
+            if not found:
+                found.append(self.measure_estimate(point))
+            return found[0]
 
-    def simulate(self, point, crossings_wanted=PERIOD_CROSSINGS):
-        period_1x, current = self.estimate(point)
+    def measure_estimate(self, point):
+        name = f"t{point.temp:g}_v{point.vdd:g}".replace(".", "p").replace("-", "m")
+        header = corner_header(self.header, point.temp, point.vdd)
+        deck = GENERATOR_DECK.format(temp=f"{point.temp:g}", vdd=f"{point.vdd:g}", header=header,
+                                     netlist=self.netlist, loads=GENERATOR_LOADS,
+                                     tstep=f"{GENERATOR_STEP:g}", tstop=f"{GENERATOR_STOP:g}")
+        path, _ = self.ngspice(deck, name + "_generator")
+        data = read_columns(path / "generator.txt", 4)
+        vptat, vcas, ready = generator_levels(data[0], data[1], data[2], data[3], point.vdd)
+        deck = ESTIMATE_DECK.format(temp=f"{point.temp:g}", vdd=f"{point.vdd:g}", header=header,
+                                    root=ROOT, cas=f"{vcas:.6g}",
+                                    mid=f"{point.vdd - 0.12:g}", low=f"{point.vdd - 0.25:g}")
+        _, text = self.ngspice(deck, name + "_estimate")
+        return Estimate(parse_current(text), vptat, vcas, ready)
+
+    def deck(self, point, estimate, attempt, crossings_wanted):
+        tolerances = TOLERANCES[attempt.tolerances]
+        period_1x = estimate.period_1x
         units = 1 + 3 * point.speed
         preset = ""
         if point.restart:
@@ -470,37 +565,48 @@ class Runner:
             units = 4
             wait = "\n".join([
                 CROSSING_WAIT.format(crossings=point.change_after, half=half),
-                SPEED_CHANGE.format(delay=f"{point.change_share * (1 + 3 * point.speed) * period_1x / 2:.4g}",
-                                    volts=f"{point.vdd * other:g}"),
+                SPEED_CHANGE.format(
+                    delay=f"{point.change_share * (1 + 3 * point.speed) * period_1x / 2:.4g}",
+                    volts=f"{point.vdd * other:g}"),
                 CROSSING_WAIT.format(crossings=crossings_wanted, half=half),
             ])
             crossings_wanted += point.change_after
         else:
             wait = CROSSING_WAIT.format(crossings=crossings_wanted, half=half)
+        window = breakpoint_window(estimate.ready) if attempt.window else ""
+        return SENSOR_DECK.format(
+            temp=f"{point.temp:g}", vdd=f"{point.vdd:g}", speed=point.speed,
+            header=corner_header(self.header, point.temp, point.vdd), netlist=self.netlist,
+            ramp=supply_ramp(point.vdd), speed_volts=f"{point.vdd * point.speed:g}",
+            preset=preset, window=window, ramp_end=f"{RAMP_END:g}",
+            abstol=f"{tolerances.abstol_for(estimate.current):.2g}",
+            reltol=f"{tolerances.reltol:g}", trtol=f"{tolerances.trtol:g}",
+            tstep=f"{period_1x / attempt.divisor:.5g}",
+            tstop=f"{estimate.ready + (crossings_wanted / 2 + 3) * units * period_1x:.4g}",
+            wait=wait,
+        )
+
+    def simulate(self, point, crossings_wanted=None):
+        """The point's wave, from the first attempt that the solver carries through."""
+        if crossings_wanted is None:
+            crossings_wanted = period_crossings(self.process)
+        estimate = self.estimate(point)
         stops = []
-        for attempt, divisor in enumerate(step_divisors(self.process)):
-            deck = SENSOR_DECK.format(
-                temp=f"{point.temp:g}", vdd=f"{point.vdd:g}", speed=point.speed,
-                header=corner_header(self.header, point.temp, point.vdd), netlist=self.netlist,
-                ramp=supply_ramp(point.vdd), speed_volts=f"{point.vdd * point.speed:g}",
-                preset=preset, ramp_end=f"{RAMP_END:g}", abstol=f"{current * ABSTOL_SHARE:.2g}",
-                reltol=f"{RELTOL:g}", trtol=f"{TRTOL:g}",
-                tstep=f"{period_1x / divisor:.4g}",
-                tstop=f"{RAMP_END + (crossings_wanted / 2 + 3) * units * period_1x:.4g}",
-                wait=wait,
-            )
-            name = point.name if attempt == 0 else f"{point.name}_retry{attempt}"
+        for number, attempt in enumerate(attempts(self.process)):
+            deck = self.deck(point, estimate, attempt, crossings_wanted)
+            name = point.name if number == 0 else f"{point.name}_retry{number}"
             try:
                 path, _ = self.ngspice(deck, name)
-            except BenchError as error:
-                stops.append(f"1/{divisor}: {error}")
+            except SolverStop as error:
+                stops.append(f"{attempt.label}: {error}")
                 continue
-            self.retries[point] = attempt
+            self.retries[point] = number
             return read_wave(path / "wave.txt")
-        raise BenchError(f"{point.name} stopped at every step size ({'; '.join(stops)})")
+        self.retries[point] = len(stops)
+        raise BenchError(f"{point.name} stopped at every attempt ({'; '.join(stops)})")
 
     def period(self, point):
-        return period_and_duty(self.simulate(point), point.vdd / 2)[0]
+        return settled_period(self.simulate(point), point.vdd / 2, settled_index(self.process))[0]
 
     def map(self, function, points):
         """function at every point; the first failure ends the other runs."""
@@ -551,87 +657,112 @@ def speed_name(speed):
 
 # benches
 
-def bench_func(runner, temp, vdd):
+def worst_edges(values):
+    """The value furthest from one."""
+    return max(values, key=lambda value: abs(value - 1))
+
+
+def bench_sensor(runner, temp, vdd):
+    """The corner's own point and the one 2 C towards 35 C, in both speeds, from the ramp."""
     other = step_towards_35(temp)
-    periods = runner.map(runner.period, [Point(t, vdd, s) for s in SPEEDS for t in (temp, other)])
-    worst = None
+    index = settled_index(runner.process)
+    own = max(STARTUP_CROSSINGS, period_crossings(runner.process))
+    points = [Point(t, vdd, s) for s in SPEEDS for t in (temp, other)]
+    waves = runner.map(
+        lambda point: runner.simulate(point, own if point.temp == temp else None), points)
+    half = vdd / 2
+    periods, ends, edges = {}, {}, {}
+    for point in points:
+        periods[point] = settled_period(waves[point], half, index)
+        edges[point] = edges_per_rise(waves[point], half)
+    rates = []
     for speed in SPEEDS:
-        rate = temp_coefficient(periods[Point(temp, vdd, speed)], periods[Point(other, vdd, speed)],
-                                temp, other)
-        print(f"period_{speed_name(speed)}_us = {1e6 * periods[Point(temp, vdd, speed)]:.4f}")
-        print(f"tc_{speed_name(speed)} = {rate:.4f}")
-        worst = rate if worst is None else min(worst, rate)
-    print(f"tc_pct_per_c = {worst:.4f}")
+        name = speed_name(speed)
+        at, step = Point(temp, vdd, speed), Point(other, vdd, speed)
+        rate = temp_coefficient(periods[at][0], periods[step][0], temp, other)
+        ends[speed], expected = first_period_end(waves[at], half)
+        print(f"period_{name}_us = {1e6 * periods[at][0]:.4f}")
+        print(f"period_{name}_{other:g}c_us = {1e6 * periods[step][0]:.4f}")
+        for number, value in enumerate(full_periods(waves[at], half), 1):
+            print(f"period_{name}_n{number}_us = {1e6 * value:.4f}")
+        print(f"duty_{name}_pct = {periods[at][3]:.4f}")
+        print(f"tc_{name} = {rate:.4f}")
+        print(f"first_{name} = {ends[speed]:.4f}")
+        print(f"edges_{name} = {worst_edges([edges[at], edges[step]]):.4f}")
+        rates.append(rate)
+    wave_1x = waves[Point(temp, vdd, 0)]
+    _, start, end, _ = periods[Point(temp, vdd, 0)]
+    power = supply_power(wave_1x, vdd, start, end)
+    print(f"tc_pct_per_c = {min(rates):.4f}")
+    print(f"speed_ratio = {periods[Point(temp, vdd, 1)][0] / periods[Point(temp, vdd, 0)][0]:.5f}")
+    print(f"current_na = {1e9 * power / vdd:.4f}")
+    print(f"total_nw = {1e9 * power:.4f}")
+    print(f"first_end_periods = {max(ends.values()):.4f}")
+    print(f"edges_per_cmp = {worst_edges(list(edges.values())):.4f}")
 
 
-def bench_ratio(runner, temp, vdd):
-    waves = runner.map(runner.simulate, [Point(temp, vdd, speed) for speed in SPEEDS])
-    periods = {}
-    worst_edges = None
-    for speed in SPEEDS:
-        wave = waves[Point(temp, vdd, speed)]
-        periods[speed] = period_and_duty(wave, vdd / 2)[0]
-        edges = edges_per_rise(wave, vdd / 2)
-        print(f"period_{speed_name(speed)}_us = {1e6 * periods[speed]:.4f}")
-        print(f"edges_{speed_name(speed)} = {edges:.4f}")
-        if worst_edges is None or abs(edges - 1) > abs(worst_edges - 1):
-            worst_edges = edges
-    print(f"speed_ratio = {periods[1] / periods[0]:.5f}")
-    print(f"edges_per_cmp = {worst_edges:.4f}")
+def bench_restart(runner, temp, vdd):
+    """Bank A charged to the supply and CMP high at the start, 1x."""
+    point = Point(temp, vdd, 0, restart=True)
+    wave = runner.simulate(point, STARTUP_CROSSINGS)
+    end, expected = first_period_end(wave, vdd / 2)
+    print(f"expected_1x_us = {1e6 * expected:.4f}")
+    print(f"edges_1x = {edges_per_rise(wave, vdd / 2):.4f}")
+    print(f"restart_periods = {end:.4f}")
 
 
 def bench_lowv(runner, temp, vdd):
     waves = runner.map(runner.simulate, [Point(temp, vdd, speed) for speed in SPEEDS])
+    index = settled_index(runner.process)
     for speed in SPEEDS:
-        period, duty = period_and_duty(waves[Point(temp, vdd, speed)], vdd / 2)
+        period, _, _, duty = settled_period(waves[Point(temp, vdd, speed)], vdd / 2, index)
         print(f"period_{speed_name(speed)}_us = {1e6 * period:.4f}")
         print(f"duty_{speed_name(speed)}_pct = {duty:.4f}")
 
 
-def bench_power(runner, temp, vdd):
-    wave = runner.simulate(Point(temp, vdd, 0))
-    edges = crossings(wave.time, wave.out, vdd / 2, RAMP_END)
-    period, _ = period_and_duty(wave, vdd / 2)
-    power = supply_power(wave, vdd, edges[0][0], edges[2][0])
-    print(f"period_1x_us = {1e6 * period:.4f}")
-    print(f"current_na = {1e9 * power / vdd:.4f}")
-    print(f"total_nw = {1e9 * power:.4f}")
+def line_points(vdd, supplies=LINE_SUPPLIES):
+    """Supplies of the line check other than the corner's own, which the check points hold."""
+    return tuple(v for v in supplies if abs(v - vdd) > 1e-6)
 
 
-def bench_startup(runner, temp, vdd):
-    points = [Point(temp, vdd, 0), Point(temp, vdd, 1), Point(temp, vdd, 0, restart=True)]
-    waves = runner.map(lambda point: runner.simulate(point, STARTUP_CROSSINGS), points)
-    ends = {}
-    for point in points:
-        ends[point], expected = first_period_end(waves[point], vdd / 2)
-        print(f"expected_{point.name}_us = {1e6 * expected:.4f}")
-    first_1x, first_4x = ends[points[0]], ends[points[1]]
-    print(f"first_1x = {first_1x:.4f}")
-    print(f"first_4x = {first_4x:.4f}")
-    print(f"first_end_periods = {max(first_1x, first_4x):.4f}")
-    print(f"restart_periods = {ends[points[2]]:.4f}")
-
-
-def bench_trim(runner, temp, vdd, table=None, speeds=SPEEDS):
+def bench_trim(runner, temp, vdd, table=None, speeds=SPEEDS, supplies=LINE_SUPPLIES):
+    """Trim at 25 and 50 C, check at 20, 37 and 60 C, and the 37 C reading over the supply,
+    every point at the corner's supply unless it is a supply point."""
     temps = sorted(set(CAL_TEMPS + TRIM_CHECK_TEMPS))
-    periods = runner.map(runner.period, [Point(t, vdd, s) for s in speeds for t in temps])
+    points = [Point(t, vdd, s) for s in speeds for t in temps]
+    points += [Point(LINE_TEMP, v, s) for s in speeds for v in line_points(vdd, supplies)]
+    periods = runner.map(runner.period, points)
     worst = 0.0
+    worst_line = 0.0
     rows = []
     for speed in speeds:
+        name = speed_name(speed)
         speed_periods = {t: periods[Point(t, vdd, speed)] for t in temps}
         for t in temps:
-            print(f"period_{speed_name(speed)}_{t:g}c_us = {1e6 * speed_periods[t]:.3f}")
+            print(f"period_{name}_{t:g}c_us = {1e6 * speed_periods[t]:.3f}")
         readings = trim_readings(speed_periods)
         errors = trim_errors(speed_periods)
         for t, error in errors.items():
-            print(f"reading_{speed_name(speed)}_{t:g}c = {readings[t]:.4f}")
-            print(f"err_{speed_name(speed)}_{t:g}c = {error:.4f}")
+            print(f"reading_{name}_{t:g}c = {readings[t]:.4f}")
+            print(f"err_{name}_{t:g}c = {readings[t] - t:+.4f}")
             rows.append({"corner": os.environ.get("SIGNOFF_CORNER", ""),
-                         "seed": os.environ.get("SIGNOFF_SEED", ""), "speed": speed_name(speed),
+                         "seed": os.environ.get("SIGNOFF_SEED", ""), "speed": name,
                          "temp_c": f"{t:g}", "period_us": f"{1e6 * speed_periods[t]:.4f}",
                          "reading_c": f"{readings[t]:.4f}", "error_c": f"{readings[t] - t:.4f}"})
         worst = max(worst, max(errors.values()))
+        if line_points(vdd, supplies):
+            line_periods = {v: periods[Point(LINE_TEMP, v, speed)]
+                            for v in line_points(vdd, supplies)}
+            line_periods[vdd] = speed_periods[LINE_TEMP]
+            spread, line_readings = line_spread(speed_periods, line_periods)
+            span = max(line_periods) - min(line_periods)
+            for v in sorted(line_readings):
+                print(f"reading_{name}_{round(1000 * v)}mv = {line_readings[v]:.4f}")
+            print(f"line_{name} = {spread / span:.4f}")
+            worst_line = max(worst_line, spread / span)
     print(f"err_max_c = {worst:.4f}")
+    if line_points(vdd, supplies):
+        print(f"line_c_per_v = {worst_line:.4f}")
     if table:
         append_rows(table, rows)
 
@@ -658,24 +789,6 @@ def parse_speeds(text):
     return speeds
 
 
-def bench_line(runner, temp, vdd):
-    points = [Point(t, LINE_CAL_SUPPLY, s) for s in SPEEDS for t in CAL_TEMPS]
-    points += [Point(LINE_TEMP, v, s) for s in SPEEDS for v in LINE_SUPPLIES]
-    periods = runner.map(runner.period, points)
-    span = max(LINE_SUPPLIES) - min(LINE_SUPPLIES)
-    worst = 0.0
-    for speed in SPEEDS:
-        spread, readings = line_spread(
-            {t: periods[Point(t, LINE_CAL_SUPPLY, speed)] for t in CAL_TEMPS},
-            {v: periods[Point(LINE_TEMP, v, speed)] for v in LINE_SUPPLIES},
-        )
-        for v, reading in readings.items():
-            print(f"reading_{speed_name(speed)}_{round(1000 * v)}mv = {reading:.4f}")
-        print(f"sens_{speed_name(speed)} = {spread / span:.4f}")
-        worst = max(worst, spread / span)
-    print(f"sens_c_per_v = {worst:.4f}")
-
-
 def bench_sweep(runner, temp, vdd, table=None):
     """Period, duty and supply current from 0 to 70 C at the corner's supply."""
     points = [Point(t, vdd, s) for s in SPEEDS for t in SWEEP_TEMPS]
@@ -683,9 +796,9 @@ def bench_sweep(runner, temp, vdd, table=None):
     def measure(point):
         try:
             wave = runner.simulate(point)
-            period, duty = period_and_duty(wave, vdd / 2)
-            edges = crossings(wave.time, wave.out, vdd / 2, RAMP_END)
-            power = supply_power(wave, vdd, edges[0][0], edges[2][0])
+            period, start, end, duty = settled_period(wave, vdd / 2,
+                                                      settled_index(runner.process))
+            power = supply_power(wave, vdd, start, end)
             return {"status": "completed", "period_us": 1e6 * period, "duty_pct": duty,
                     "current_na": 1e9 * power / vdd}
         except BenchError as error:
@@ -739,17 +852,16 @@ def bench_speedchange(runner, temp, vdd, table=None):
             writer.writerows(rows)
 
 
-BENCHES = {
-    "func": bench_func, "ratio": bench_ratio, "lowv": bench_lowv, "power": bench_power,
-    "startup": bench_startup, "trim": bench_trim, "line": bench_line,
-}
+BENCHES = {"sensor": bench_sensor, "restart": bench_restart, "lowv": bench_lowv}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES) + ["sweep", "speedchange"])
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["trim", "sweep", "speedchange"])
     parser.add_argument("--table", help="sweep, trim and speedchange: CSV file for the rows")
     parser.add_argument("--speeds", default="1x,4x", help="trim only: the speeds to run")
+    parser.add_argument("--no-line", action="store_true",
+                        help="trim only: leave out the supply points of the line check")
     args = parser.parse_args(argv)
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
@@ -759,8 +871,7 @@ def main(argv=None):
         return 1
     runner = Runner(os.environ["SIGNOFF_DIR"], Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                     netlist, os.environ.get("SIGNOFF_PROCESS", ""),
-                    workers=int(os.environ.get("SENSOR_WORKERS", "2")), bank_node=node,
-                    store=default_store())
+                    workers=int(os.environ.get("SENSOR_WORKERS", "2")), bank_node=node)
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
@@ -770,7 +881,8 @@ def main(argv=None):
             bench_speedchange(runner, temp, vdd, args.table)
             return 0
         if args.bench == "trim":
-            bench_trim(runner, temp, vdd, args.table, parse_speeds(args.speeds))
+            bench_trim(runner, temp, vdd, args.table, parse_speeds(args.speeds),
+                       () if args.no_line else LINE_SUPPLIES)
             return 0
         BENCHES[args.bench](runner, temp, vdd)
     except (BenchError, TrimError) as error:
@@ -778,6 +890,7 @@ def main(argv=None):
         return 1
     finally:
         print(f"runs_retried = {sum(attempt > 0 for attempt in runner.retries.values())}")
+        print(f"ngspice_cpu_s = {runner.cpu_seconds:.1f}")
     return 0
 
 
