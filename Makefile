@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCH ?= func
+BENCH ?= sensor
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3

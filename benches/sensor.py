@@ -489,6 +489,8 @@ class Runner:
 
     def ngspice(self, deck, name):
         """Run a deck in a folder of its own under the bench's folder, and add up its CPU time."""
+        if self.abandoned.is_set():
+            raise BenchError(f"{name} not started, because another run of the bench stopped")
         path = self.workdir / name
         path.mkdir(parents=True, exist_ok=True)
         (path / "run.sp").write_text(deck)

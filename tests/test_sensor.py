@@ -121,8 +121,15 @@ def test_read_wave(tmp_path):
 
 
 def test_log_and_current_parsing():
-    with pytest.raises(sensor.BenchError, match="timestep"):
-        sensor.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-3", "run")
+    with pytest.raises(sensor.SolverStop, match="timestep too small at 0.0002242 s"):
+        sensor.check_log("doAnalyses: TRAN:  Timestep too small; time = 0.000224174, "
+                         "timestep = 5.6e-18: trouble with node \"xptat.n1c\"", "run")
+    try:
+        sensor.check_log("tran simulation(s) aborted\n", "run")
+    except sensor.SolverStop:
+        pytest.fail("an abort without a step stop is no solver stop")
+    except sensor.BenchError:
+        pass
     with pytest.raises(sensor.BenchError, match="aborted"):
         sensor.check_log("tran simulation(s) aborted\n", "run")
     with pytest.raises(sensor.BenchError, match="non-existent"):
@@ -147,11 +154,36 @@ def test_temperature_coefficient_and_step():
 # benches on a stand-in runner
 
 class FakeRunner:
-    def __init__(self, periods):
+    """Square waves of a given period at every point, with one CMP rise per OUT edge."""
+
+    def __init__(self, periods, process="tt", current=10e-9, first_share=1.0):
         self.periods = periods
+        self.process = process
+        self.current = current
+        self.first_share = first_share
+
+    def simulate(self, point, crossings_wanted=None):
+        period = self.periods(point)
+        start = 400e-6
+        edges = [start, start + self.first_share * period / 2, start + self.first_share * period]
+        while len(edges) < 12:
+            edges.append(edges[-1] + period / 2)
+        # a sample just either side of every edge, so the crossings are exact
+        around = [edge + offset for edge in edges for offset in (-1e-12, 1e-12)]
+        pulses = [edge + share * period for edge in edges for share in (-1 / 40, -1 / 80)]
+        time = np.unique(np.concatenate((np.linspace(0.0, edges[-1] + period / 4, 4000),
+                                         around, pulses)))
+        count = np.searchsorted(edges, time, side="right")
+        out = np.where(count % 2 == 1, point.vdd, 0.0)
+        cmp = np.zeros_like(time)
+        for edge in edges:
+            cmp[(time >= edge - period / 40) & (time < edge - period / 80)] = point.vdd
+        supply = np.full_like(time, -self.current)
+        return sensor.Wave(time, out, cmp, out, supply)
 
     def period(self, point):
-        return self.periods(point)
+        return sensor.settled_period(self.simulate(point), point.vdd / 2,
+                                     sensor.settled_index(self.process))[0]
 
     def map(self, function, points):
         return {point: function(point) for point in points}
@@ -166,27 +198,89 @@ def figures(text):
 
 
 @pytest.mark.parametrize("rates", [(0.03, 0.05), (0.05, 0.03)])
-def test_func_takes_worse_speed(capsys, rates):
+def test_sensor_bench_takes_worse_speed(capsys, rates):
     def periods(point):
         return (1 + 3 * point.speed) * 1e-3 * math.exp(-rates[point.speed] * (point.temp - 37))
 
-    sensor.bench_func(FakeRunner(periods), 37.0, 1.2)
+    sensor.bench_sensor(FakeRunner(periods), 37.0, 1.2)
     printed = figures(capsys.readouterr().out)
-    assert printed["tc_pct_per_c"] == pytest.approx(3.0, abs=1e-6)
-    assert printed["tc_1x"] == pytest.approx(100 * rates[0], abs=1e-6)
+    assert printed["tc_pct_per_c"] == pytest.approx(3.0, abs=1e-3)
+    assert printed["tc_1x"] == pytest.approx(100 * rates[0], abs=1e-3)
+    assert printed["speed_ratio"] == pytest.approx(4.0, rel=1e-3)
+    assert printed["total_nw"] == pytest.approx(12.0, rel=1e-6)
+    assert printed["edges_per_cmp"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_sensor_bench_reads_a_settled_period_and_the_first_for_startup(capsys):
+    # the first period is 3 % long; the rows read the second, and start-up counts the first
+    def periods(point):
+        return (1 + 3 * point.speed) * 1e-3
+
+    sensor.bench_sensor(FakeRunner(periods, first_share=1.03), 37.0, 1.2)
+    printed = figures(capsys.readouterr().out)
+    assert printed["period_1x_us"] == pytest.approx(1000.0, rel=1e-3)
+    assert printed["period_1x_n1_us"] == pytest.approx(1030.0, rel=1e-3)
+    assert printed["first_1x"] == pytest.approx((400e-6 + 1.03e-3 - 100e-6) / 1e-3, abs=0.01)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_sensor_bench_startup_worse_speed(capsys, late):
+    class Late(FakeRunner):
+        def simulate(self, point, crossings_wanted=None):
+            wave = super().simulate(point, crossings_wanted)
+            if point.speed == late:
+                return sensor.Wave(wave.time + 0.5e-3 * (1 + 3 * point.speed), wave.out,
+                                   wave.cmp, wave.phi, wave.supply)
+            return wave
+
+    sensor.bench_sensor(Late(lambda point: (1 + 3 * point.speed) * 1e-3), 37.0, 1.2)
+    printed = figures(capsys.readouterr().out)
+    assert printed["first_end_periods"] == pytest.approx(printed[f"first_{1 + 3 * late}x"])
+    assert printed["first_end_periods"] == pytest.approx((1.8, 1.575)[late], abs=0.01)
+
+
+def test_settled_index_and_crossings():
+    assert sensor.settled_index("ss") == 0 and sensor.period_crossings("ss") == 3
+    assert sensor.settled_index("tt") == 1 and sensor.period_crossings("ff") == 5
+
+
+def test_restart_bench(capsys):
+    sensor.bench_restart(FakeRunner(lambda point: 1e-3), 37.0, 1.2)
+    printed = figures(capsys.readouterr().out)
+    assert printed["restart_periods"] == pytest.approx((400e-6 + 1e-3 - 100e-6) / 1e-3, abs=0.01)
 
 
 def test_trim_bench_known_law(capsys):
     sensor.bench_trim(FakeRunner(lambda point: law_period(point.temp)), 37.0, 1.2)
-    assert figures(capsys.readouterr().out)["err_max_c"] < 1e-3
+    printed = figures(capsys.readouterr().out)
+    assert printed["err_max_c"] < 1e-3
+    assert printed["line_c_per_v"] < 1e-3
 
 
-def test_line_bench_reads_supply(capsys):
+@pytest.mark.parametrize("vdd", [1.2, 0.9])
+def test_trim_bench_line_over_supply(capsys, vdd):
+    # 2 C/V of supply sensitivity at 37 C, trimmed at the corner's own supply
     def periods(point):
-        return law_period(point.temp + 2.0 * (point.vdd - 1.2) * (point.temp == 37.0))
+        return law_period(point.temp + 2.0 * (point.vdd - vdd) * (point.temp == 37.0))
 
-    sensor.bench_line(FakeRunner(periods), 37.0, 1.2)
-    assert figures(capsys.readouterr().out)["sens_c_per_v"] == pytest.approx(2.0, abs=0.01)
+    seen = []
+
+    class Recording(FakeRunner):
+        def map(self, function, points):
+            seen.extend(points)
+            return super().map(function, points)
+
+    sensor.bench_trim(Recording(periods), 37.0, vdd)
+    printed = figures(capsys.readouterr().out)
+    assert printed["line_c_per_v"] == pytest.approx(2.0, abs=0.01)
+    assert printed["err_max_c"] < 1e-3
+    assert len(seen) == len(set(seen)) == 2 * (5 + 4)
+    assert {point.vdd for point in seen if point.temp != 37.0} == {vdd}
+
+
+def test_line_points_leave_out_the_corner_supply():
+    assert sensor.line_points(1.32) == (0.9, 1.0, 1.1, 1.2)
+    assert sensor.line_points(0.9) == (1.0, 1.1, 1.2, 1.32)
 
 
 # trim arithmetic
@@ -277,6 +371,7 @@ def kit_environment(monkeypatch):
 @pytest.mark.parametrize("speed,ratio", [(0, 1), (1, 4)])
 def test_deck_period_on_standin(tmp_path, speed, ratio):
     runner = standin_runner(tmp_path, ".param standin_duty=0.4")
+    runner.estimate = lambda point: fake_estimate(300e-6, 3.6e-10, 150e-6)
     wave = runner.simulate(sensor.Point(37.0, 1.2, speed))
     period, duty = sensor.period_and_duty(wave, 0.6)
     assert period == pytest.approx(300e-6 * ratio, rel=5e-3)
@@ -286,6 +381,7 @@ def test_deck_period_on_standin(tmp_path, speed, ratio):
 
 def test_deck_startup_and_restart_preset(tmp_path):
     runner = standin_runner(tmp_path)
+    runner.estimate = lambda point: fake_estimate(300e-6, 3.6e-10, 150e-6)
     wave = runner.simulate(sensor.Point(37.0, 1.2, 0, restart=True), sensor.STARTUP_CROSSINGS)
     first, expected = sensor.first_period_end(wave, 0.6)
     assert expected == pytest.approx(300e-6, rel=5e-3)
@@ -296,20 +392,30 @@ def test_deck_startup_and_restart_preset(tmp_path):
 
 def test_deck_dead_sensor_fails(tmp_path):
     runner = standin_runner(tmp_path, ".param standin_alive=0")
+    runner.estimate = lambda point: fake_estimate(300e-6, 3.6e-10, 150e-6)
     wave = runner.simulate(sensor.Point(37.0, 1.2, 0))
     with pytest.raises(sensor.BenchError):
         sensor.period_and_duty(wave, 0.6)
 
 
-def test_stopped_run_is_repeated_with_a_smaller_step(tmp_path):
-    runner = sensor.Runner(tmp_path, "", "netlist.spice", "tt", workers=1)
-    runner.estimate = lambda point: (40e-3, 9e-12)
+def fake_estimate(period_1x, current, ready=7.8e-3):
+    return sensor.Estimate(current, period_1x * current / (2 * sensor.UNIT_CAP), 0.8, ready)
+
+
+def test_estimate_period():
+    estimate = sensor.Estimate(9e-12, 0.25, 0.5, 8e-3)
+    assert estimate.period_1x == pytest.approx(2 * 0.505e-12 * 0.25 / 9e-12)
+
+
+def test_stopped_run_is_repeated_with_the_next_attempt(tmp_path):
+    runner = sensor.Runner(tmp_path, "", "netlist.spice", "ss", workers=1)
+    runner.estimate = lambda point: fake_estimate(40e-3, 9e-12)
     decks = []
 
     def ngspice(deck, name):
         decks.append(deck)
-        if len(decks) == 1:
-            raise sensor.BenchError("ngspice failed at run: timestep too small")
+        if len(decks) < 3:
+            raise sensor.SolverStop("ngspice failed at run: timestep too small at 0.0078 s")
         path = tmp_path / name
         path.mkdir()
         time, out = square_wave(40e-3, 0.5, 10e-3, 100e-3, points=2000)
@@ -320,25 +426,118 @@ def test_stopped_run_is_repeated_with_a_smaller_step(tmp_path):
     wave = runner.simulate(sensor.Point(0.0, 0.9, 0))
     assert sensor.period_and_duty(wave, 0.45)[0] == pytest.approx(40e-3, rel=1e-3)
     steps = [float(deck.split("tran ")[1].split()[0]) for deck in decks]
-    assert steps == pytest.approx([40e-3 / 200, 40e-3 / 320], rel=1e-3)
-    assert "abstol=9e-15" in decks[0]
-    assert runner.retries[sensor.Point(0.0, 0.9, 0)] == 1
+    expected = [40e-3 / attempt.divisor for attempt in sensor.attempts("ss")[:3]]
+    assert steps == pytest.approx(expected, rel=1e-4)
+    # the bench set first, then the tight set, then a window across the ready edge
+    assert "abstol=9e-15" in decks[0] and "abstol=1e-15 reltol=0.0001 trtol=1" in decks[1]
+    assert "vbreak" not in decks[0] and "vbreak break 0 pwl(0 0 0.00755 0" in decks[2]
+    assert runner.retries[sensor.Point(0.0, 0.9, 0)] == 2
 
 
-def test_run_that_stops_at_every_step_fails(tmp_path):
+def test_run_that_stops_at_every_attempt_fails(tmp_path):
     runner = sensor.Runner(tmp_path, "", "netlist.spice", "tt", workers=1)
-    runner.estimate = lambda point: (1e-3, 3.6e-10)
+    runner.estimate = lambda point: fake_estimate(1e-3, 3.6e-10)
     decks = []
 
     def ngspice(deck, name):
         decks.append(deck)
-        raise sensor.BenchError("ngspice failed at run: timestep too small")
+        raise sensor.SolverStop("ngspice failed at run: timestep too small")
 
     runner.ngspice = ngspice
-    with pytest.raises(sensor.BenchError, match="every step size"):
+    with pytest.raises(sensor.BenchError, match="every attempt"):
         runner.simulate(sensor.Point(37.0, 1.2, 1))
     steps = [float(deck.split("tran ")[1].split()[0]) for deck in decks]
     assert steps == pytest.approx([1e-3 / 200, 1e-3 / 320, 1e-3 / 512], rel=1e-3)
+
+
+def test_other_failures_are_not_retried(tmp_path):
+    runner = sensor.Runner(tmp_path, "", "netlist.spice", "ss", workers=1)
+    runner.estimate = lambda point: fake_estimate(40e-3, 9e-12)
+    decks = []
+
+    def ngspice(deck, name):
+        decks.append(deck)
+        raise sensor.BenchError("ngspice failed at run: non-existent node")
+
+    runner.ngspice = ngspice
+    with pytest.raises(sensor.BenchError, match="non-existent"):
+        runner.simulate(sensor.Point(0.0, 0.9, 0))
+    assert len(decks) == 1
+
+
+def test_attempts_alternate_tolerance_sets_at_ss():
+    sets = [attempt.tolerances for attempt in sensor.attempts("ss")]
+    assert all(first != second for first, second in zip(sets, sets[1:]))
+    assert len({attempt.divisor for attempt in sensor.attempts("ss")}) == len(sets)
+    assert sensor.TOLERANCES["bench"].abstol_for(9e-12) == pytest.approx(9e-15)
+    assert sensor.TOLERANCES["tight"].abstol_for(9e-12) == pytest.approx(1e-15)
+
+
+def test_breakpoint_window():
+    text = sensor.breakpoint_window(8e-3)
+    times = [float(value) for value in text.split("pwl(")[1].split(")")[0].split()[0::2]]
+    assert times[0] == 0 and times[1] == pytest.approx(7.75e-3)
+    assert times[-1] == pytest.approx(8.25e-3)
+    assert np.diff(times[1:]) == pytest.approx(np.full(len(times) - 2, 1e-6), rel=1e-3)
+    early = sensor.breakpoint_window(150e-6)
+    assert float(early.split("pwl(")[1].split()[2]) == pytest.approx(sensor.RAMP_END)
+
+
+def generator_wave(rise, vdd=0.9, stop=40e-3, level=0.25):
+    time = np.linspace(0.0, stop, 4001)
+    vptat = level * np.clip(time / 1e-3, 0, 1)
+    vcas = np.full_like(time, vdd - 0.4)
+    ready = np.where(time > rise, vdd, 0.0)
+    return time, vptat, vcas, ready
+
+
+@pytest.mark.parametrize("rise", [60e-6, 7.8e-3, 27.3e-3])
+def test_generator_levels_known(rise):
+    vptat, vcas, ready = sensor.generator_levels(*generator_wave(rise), 0.9)
+    assert vptat == pytest.approx(0.25)
+    assert vcas == pytest.approx(0.5)
+    assert ready == pytest.approx(rise, abs=2e-5)
+
+
+def test_generator_levels_failures():
+    time, vptat, vcas, ready = generator_wave(7.8e-3)
+    with pytest.raises(sensor.BenchError, match="RDY"):
+        sensor.generator_levels(time, vptat, vcas, np.zeros_like(time), 0.9)
+    with pytest.raises(sensor.BenchError, match="RDY"):
+        sensor.generator_levels(time, vptat, vcas, np.where(time < 20e-3, ready, 0.0), 0.9)
+    with pytest.raises(sensor.BenchError, match="VPTAT"):
+        sensor.generator_levels(time, 0 * vptat, vcas, ready, 0.9)
+    with pytest.raises(sensor.BenchError):
+        sensor.generator_levels(time[:2], vptat[:2], vcas[:2], ready[:2], 0.9)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "generator.txt"
+    np.savetxt(path, [[t, 0.1, t, 0.2] for t in (0.0, 1e-6, 2e-6)])
+    time, first, second = sensor.read_columns(path, 2)
+    assert second[2] == pytest.approx(0.2)
+    for bad in ("0 0.1 0\n", "0 0.1 0 abc\n1 2 1 3\n2 3 2 3\n"):
+        path.write_text(bad)
+        with pytest.raises(sensor.BenchError):
+            sensor.read_columns(path, 2)
+    with pytest.raises(sensor.BenchError):
+        sensor.read_columns(tmp_path / "missing.txt", 2)
+
+
+@pytest.mark.parametrize("index", [0, 1, 2])
+def test_settled_period_known(index):
+    # periods shrink by 1 % each, so the index read is told apart
+    rises = [200e-6]
+    for k in range(5):
+        rises.append(rises[-1] + 1e-3 * (1 - 0.01 * k))
+    wave = wave_from_rises(rises, duty_share=0.4)
+    period, start, end, duty = sensor.settled_period(wave, 0.6, index)
+    assert period == pytest.approx(1e-3 * (1 - 0.01 * index), rel=1e-3)
+    assert start == pytest.approx(rises[index], abs=1e-6)
+    assert duty == pytest.approx(40.0, abs=0.3)
+    assert sensor.full_periods(wave, 0.6)[:3] == pytest.approx([1e-3, 0.99e-3, 0.98e-3], rel=1e-3)
+    with pytest.raises(sensor.BenchError, match="needed"):
+        sensor.settled_period(wave, 0.6, 6)
 
 
 def test_bank_node_follows_the_view():
@@ -397,6 +596,7 @@ def test_parse_speeds():
 
 def test_deck_speed_change_on_standin(tmp_path):
     runner = standin_runner(tmp_path)
+    runner.estimate = lambda point: fake_estimate(300e-6, 3.6e-10, 150e-6)
     point = sensor.Point(37.0, 1.2, 0, change_after=3, change_share=0.4)
     wave = runner.simulate(point, sensor.CHANGE_CROSSINGS)
     deck = (tmp_path / point.name / "run.sp").read_text()
