@@ -621,3 +621,49 @@ The power bench at tt (signoff sim after the ratio bench, extracted core) read 1
 take over half an hour on a 2-core machine, so the whole-sensor benches have 100 minutes.
 .ci/run on a clean clone of commit f007b0a then took 137 CPU-minutes and 1770 s of wall time
 on 8 cores, with every sign-off figure equal to that of commit 1af17be.
+
+Each transient in one bench
+---------------------------
+
+The run store above let one bench take another's result, keyed by deck text in which the
+kit's models and the estimate's cell appeared only as paths, so a resize of sense_src or a
+kit update could return an old current and stop time, and a stopped run was re-raised by
+every later bench without running ngspice. It is removed. The whole-sensor figures now come
+from two benches that run every point of a corner once between them: sensor (the corner's
+own point and the point 2 °C towards 35 °C, both speeds, which give function, speed_ratio,
+power, startup and toggle_edges) and trim (25 and 50 °C for calibration, 20, 37 and 60 °C
+for the check, all at the corner's own supply, and 37 °C at the other four supplies, both
+speeds, which give trim_error and line_sensitivity). The restart with bank A charged has a
+bench of its own, so a stop there voids no locked row. lowv and model keep their own runs,
+and the model's two 37 °C runs repeat two of trim's, because no bench reads another's. Each
+whole-sensor bench prints ngspice_cpu_s, the CPU time of its own ngspice runs, and
+runs_retried, the number of runs that needed more than one attempt.
+
+Time step from the generator alone
+----------------------------------
+
+The benches used to set the largest step from the sensing pair's current and a VPTAT of
+0.3 V scaled with absolute temperature. The generator's own VPTAT differs from that by far
+more than the step's margin (314 mV at slow and 0 °C against the 264 mV of the scaling, and
+239 to 344 mV across mismatch samples at slow), so every run now starts with a run of
+ptat_gen alone from the supply ramp (40 ms, 5 µs largest step, its estimated loads) that
+gives the point's own VPTAT, VCAS and ready-edge time, and a run of the sensing pair alone
+with that VCAS that gives its own I_S. Both are made once for each temperature and supply
+of a bench and cost 1 to 8 s of CPU time together. The ready-edge time also places the breakpoint
+window of the later attempts (below) and pads the stop time of a run whose ready edge comes
+late. At the fast corner RDY rises during the supply ramp, so the last rise of RDY counts.
+
+First period after the ramp
+---------------------------
+
+The first full period of OUT after the supply ramp starts from a ramp node clamped to VSS,
+while every later ramp starts from the charge that RAMP shares with the fresh bank. In the
+sensor bench at tt (signoff sim, extracted core, five crossings read) the first three 1x
+periods at 37 °C were 1014.5, 1011.6 and 1010.9 µs, and at fast and 70 °C 44.918, 44.740
+and 44.698 µs, so the first is 0.36 % and 0.49 % long and the second lies within 0.1 % of
+the third; in 4x the first is 0.01 % and 0.18 % long. The rows other than startup therefore
+read the second full period at tt and fast. At slow and 0 °C the first two 1x periods
+were 46830 and 46818 µs and the first two 4x periods 188020 and 187890 µs (same bench at
+slow), within 0.03 % and 0.07 % of each other, which is well inside the 0.5 % that the
+period moves between step sizes there. A further period costs 47 ms of simulated time in 1x
+and 190 ms in 4x at slow, so the slow runs read the first period.

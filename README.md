@@ -104,11 +104,26 @@ with numpy, scipy and pytest, and draw the core's GDS under build/):
     make demo     # whole sensor in both speeds: periods and trimmed readings
     make test     # unit tests, then signoff run on each configuration in signoff/
 
-`make demo` runs the trim bench at tt on the extracted core and prints the ten periods, the
-trimmed readings at 20, 37 and 60 °C and their errors. `make demo CORNER=fast` does the same
-at the fast corner.
+`make demo` runs the trim bench at tt on the extracted core: 18 whole-sensor transients (25
+and 50 °C for the trim, 20, 37 and 60 °C for the check, at 1.2 V, and 37 °C at 0.9, 1.0, 1.1
+and 1.32 V, each in both speeds), with a short run of the generator and of the sensing pair
+alone at each temperature and supply, which sets the time step. It runs as many ngspice
+processes at once as the machine has cores, one thread each, and `make demo JOBS=2` runs
+two. It prints each period, the trimmed reading and its signed error at 20, 37 and 60 °C, the 37 °C reading at each supply, the worse error (err_max_c) and supply
+sensitivity (line_c_per_v), runs_retried (the runs that the solver stopped at their first
+attempt, which were run again with another step and tolerance set) and ngspice_cpu_s (the CPU time of its
+simulations). `signoff sim` words each row "met on the schematic" because ptat_gen, toggle
+and out_buf are schematics; osc_core in these runs is the extracted layout, as its closing
+line says. `make demo CORNER=fast` does the same at the fast corner, and `CORNER=slow` at
+the slow corner, where each run takes minutes.
 
-`make bench BENCH=func CORNER=slow` runs one bench at one corner while designing,
+The trim tool fits A and B from two calibration points and solves the temperature of
+measured periods or counter codes:
+
+    .venv/bin/ensign-trim --cal 25:1924.5e-6 --cal 50:523.08e-6 --period 1011.6e-6
+    .venv/bin/ensign-trim --cal 25:1924.5e-6 --cal 50:523.08e-6 --count 10116 --clock-hz 10e6
+
+`make bench BENCH=sensor CORNER=slow` runs one bench at one corner while designing,
 `make layout` draws the core alone and `make flow` runs the conversion counter through the
 stock OpenROAD flow. The long records are make targets whose results are committed under
 records/ (records/README.rst):
