@@ -82,6 +82,7 @@ xflap1 flap HA VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps
 xflap2 la1 RA flap VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xflan2 la1 rab flan VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xflan1 flan HA VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xcla la1 VSS cap_cmim w=3u l=3u $ 14 ff holds the latch node while ra and rab cross at the ready edge
 xijap JA HA VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xijan JA HA VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xtlbn SPEED RB lb1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
@@ -92,6 +93,7 @@ xflbp1 flbp HB VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps
 xflbp2 lb1 RB flbp VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xflbn2 lb1 rbb flbn VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xflbn1 flbn HB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
+xclb lb1 VSS cap_cmim w=3u l=3u $ as xcla
 xijbp JB HB VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 xijbn JB HB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.05p as=0.05p pd=0.98u ps=0.98u
 

@@ -667,3 +667,20 @@ were 46830 and 46818 µs and the first two 4x periods 188020 and 187890 µs (sam
 slow), within 0.03 % and 0.07 % of each other, which is well inside the 0.5 % that the
 period moves between step sizes there. A further period costs 47 ms of simulated time in 1x
 and 190 ms in 4x at slow, so the slow runs read the first period.
+
+SPEED latch flipped at the ready edge
+-------------------------------------
+
+The restart run at slow (bank A charged to the supply and CMP high at the start, signoff sim
+of the restart bench, extracted core) read 3.26 expected periods against the limit of 2,
+because its first ramp after the ready edge took 98 ms where a 1x ramp takes 25 ms. The
+saved waves showed bank A's SPEED latch (node la1 of the toggle) jumping from 0 to 0.49 V in
+the single 54 ns step in which RDY rose and RA fell, and then regenerating to the 4x state,
+so the first ramp ran with all four units joined. The latch node carried 1.5 fF while its
+pass gate and its feedback changed over, and which state the solver landed in depended on
+the step (the same deck to the first OUT edge, largest step at 1/790, 1/797, 1/800 and 1/803
+of the 1x period: a correct 1x ramp, a stop at the ready edge, the flip, a correct ramp).
+A 14 fF MIM capacitor on each latch node (la1, lb1) now holds it through the change-over;
+with it the deck at the same four steps gave one correct 1x ramp and three stops at the
+ready edge, and no flip. The latch is the only toggle node that floats during a change of
+RA or RB, so no other node needs it.
