@@ -396,8 +396,11 @@ current ICMP biases the comparator:
 their steering, reset, join and hold switches as stacked minimum NMOS, and the RAMP clamp.
 C_eff is the charge that a bank takes per ramp over its swing, measured as the integral of
 the sensing cascode's channel current over a ramp divided by VPTAT. RAMP's own capacitance
-drops out, because it shares its charge with the fresh bank at each swap. A 95 fF Metal4
-plate on each bank's 4x units matches the routing that the extraction puts on the 1x units.
+drops out, because it shares its charge with the fresh bank at each swap. A Metal4 plate of
+about 95 fF on each bank's 4x units was sized from the extraction so that the core's speed
+ratio reads 4.0. It offsets the 26 to 29 fF of routing on the 1x plates and part of the
+comparator's delay, whose share of the period differs between speeds, so it is not a match
+of the routing alone.
 
 **comparator** is a PMOS-input subthreshold comparator, a gain stage and a Schmitt stage with
 a current-limited input and positive feedback, every stage biased from ICMP, so that
@@ -408,7 +411,8 @@ stays a fixed share of the ramp. t_d is measured from RAMP crossing VPTAT to the
 
 **toggle** is an edge-triggered flip-flop clocked by CMP, preset while RDY is low, with
 break-before-make phases for the nine gate lines and SPEED latches that take a change only
-while their bank is in reset. **out_buf** buffers PHI onto OUT.
+while their bank is in reset. Each latch node carries a 14 fF MIM capacitor that holds it
+while RA or RB changes. **out_buf** buffers PHI onto OUT.
 
 The period of the whole sensor is then P = 2 (C_eff VPTAT / I_S + t_d).
 
