@@ -24,6 +24,10 @@ ccmp cmp 0 5f
 set num_threads=1
 
 * operating point and the period's temperature slope
+* the zero-VGS pair's operating point at ss converges only with reltol 1e-3 (5e-4 and
+* tighter end in the transient fallback), and at tt that tolerance moves a one-degree
+* slope by 0.6 %, so the slope is taken over 4 degrees centred on the corner
+option reltol=1e-3
 op
 let temp_c = v(temp_node)
 let vptat_0 = v(vptat)
@@ -31,19 +35,28 @@ let isense_0 = i(vprobe)
 set temp_c = "$&temp_c"
 set vptat_0 = "$&vptat_0"
 set isense_0 = "$&isense_0"
-let temp_up = temp_c + 1
+let temp_down = temp_c - 2
+let temp_up = temp_c + 2
+set temp_down = "$&temp_down"
 set temp_up = "$&temp_up"
+destroy all
+option temp=$temp_down
+op
+let isense_low = i(vprobe)
+let vptat_low = v(vptat)
+set isense_low = "$&isense_low"
+set vptat_low = "$&vptat_low"
 destroy all
 option temp=$temp_up
 op
-let isense_1 = i(vprobe)
-let vptat_1 = v(vptat)
-set isense_1 = "$&isense_1"
-set vptat_1 = "$&vptat_1"
+let isense_high = i(vprobe)
+let vptat_high = v(vptat)
+set isense_high = "$&isense_high"
+set vptat_high = "$&vptat_high"
 destroy all
 option temp=$temp_c
 setplot const
-let sens = ln($isense_1/$isense_0) - ln($vptat_1/$vptat_0)
+let sens = (ln($isense_high/$isense_low) - ln($vptat_high/$vptat_low))/4
 let ramp_time = 0.505e-12*$vptat_0/$isense_0
 let slope = $isense_0/0.505e-12
 set ramp_time = "$&ramp_time"
