@@ -2,43 +2,74 @@ ensign-therm oscillator core with the schematic toggle, ratio of the 4x period t
 .include $ROOT/cells/toggle.spice
 .include $ROOT/cells/sense_src.spice
 
-.param speed_level=0
+* bench_on is 0 while the sensing pair alone is run for the time step, and every bench
+* source of the core then stays at 0 V
+.param speed_level=0 bench_on=0
+.param vbench={vdd*bench_on} vestimate={vdd*(1 - bench_on)}
 xcore vdd 0 vptat vcas cmp ga gb ra rb ja jb ha hb clr osc_core
 xtoggle vdd 0 cmp rdy speed phi ga gb ra rb ja jb ha hb clr toggle
 
 * supply ramp in ten steps, so the solver cannot stride across it
-vsup vdd 0 pwl(0 0 10u {0.1*vdd} 20u {0.2*vdd} 30u {0.3*vdd} 40u {0.4*vdd} 50u {0.5*vdd} 60u {0.6*vdd} 70u {0.7*vdd} 80u {0.8*vdd} 90u {0.9*vdd} 100u {vdd})
+vsup vdd 0 pwl(0 0 10u {0.1*vbench} 20u {0.2*vbench} 30u {0.3*vbench} 40u {0.4*vbench} 50u {0.5*vbench} 60u {0.6*vbench} 70u {0.7*vbench} 80u {0.8*vbench} 90u {0.9*vbench} 100u {vbench})
 
 * bias and control inputs through source impedances
-bptat vptat_src 0 v='0.3*(temper+273.15)/310.15*min(time/100u, 1)'
+bptat vptat_src 0 v='bench_on*0.3*(temper+273.15)/310.15*min(time/100u, 1)'
 rptat vptat_src vptat 100k
 cptat vptat 0 1p
 bcas vcas_src 0 v='max(v(vdd) - 0.42, 0)'
 rcas vcas_src vcas 100k
 ccas vcas 0 1p
-vrdy rdy_src 0 pwl(0 0 150u 0 151u {vdd})
+vrdy rdy_src 0 pwl(0 0 150u 0 151u {vbench})
 rrdy rdy_src rdy 10k
 crdy rdy 0 5f
 vspeed speed_src 0 {speed_level}
 rspeed speed_src speed 10k
 cspeed speed 0 5f
 
-* period estimate
-vest est_vdd 0 {vdd}
-vest_cas est_cas 0 {vdd-0.42}
+* sensing pair alone, from near its end state, because its operating point at ss needs
+* the transient fallback; its sources are at 0 V in the measured runs
+vest est_vdd 0 {vestimate}
+vest_cas est_cas 0 {max(vestimate - 0.42, 0)}
 xest est_vdd 0 est_cas est_isns est_icmp sense_src
-vest_isns est_isns 0 0.15
-vest_icmp est_icmp 0 0.15
+vest_isns est_isns 0 {0.15*(1 - bench_on)}
+vest_icmp est_icmp 0 {0.15*(1 - bench_on)}
+.ic v(xest.smid)={max(vestimate - 0.12, 0)} v(xest.scas)={max(vestimate - 0.25, 0)}
++ v(xest.rmid)={max(vestimate - 0.12, 0)} v(xest.rcas)={max(vestimate - 0.25, 0)}
+
+* levels for the control section
+vlevel supply_level 0 {vdd}
 btemp temp_node 0 v='temper'
 
 .control
 set num_threads=1
-save v(phi) v(temp_node) v(est_vdd) vest_isns#branch
-op
-let temp_start = v(temp_node)
-let half_level = v(est_vdd)/2
-let estimate_1x = 2*0.505e-12*0.3*(v(temp_node)+273.15)/310.15/i(vest_isns)
-set estimate_1x = "$&estimate_1x"
+
+* sensing current, averaged over the last 40 ms
+save v(temp_node) v(supply_level) i(vest_isns)
+option abstol=1e-13
+tran 1m 120m uic
+let sensing_current = -1
+meas tran sensing_current avg i(vest_isns) from=80m to=120m
+if sensing_current <= 0
+  echo "error: no sensing current"
+  let sensing_current = 1
+end
+let temp_c = v(temp_node)[0]
+let supply = v(supply_level)[0]
+let period_1x = 2*0.505e-12*0.3*(temp_c + 273.15)/310.15/sensing_current
+let abstol_bench = 1e-3*sensing_current
+let isns_pa = 1e12*sensing_current
+echo "isns_pa = $&isns_pa"
+
+* largest step 1/200 of the 1x period, and 1/800 at ss, the only corner at 0.9 V, where
+* the longer step stops the runs at the comparator's release
+let step_1x = period_1x/200
+if supply < 1
+  let step_1x = period_1x/800
+end
+set estimate_1x = "$&period_1x"
+set tmax = "$&step_1x"
+set abstol_bench = "$&abstol_bench"
+let half_level = supply/2
 set half = "$&half_level"
 destroy all
 setplot const
@@ -48,18 +79,17 @@ let fail_count = 0
 foreach speed 0 1
   let speed_volts = $speed*2*$half
   set speed_volts = "$&speed_volts"
+  alterparam bench_on = 1
   alterparam speed_level = $speed_volts
   reset
-  let tstep = $estimate_1x/500
+  option abstol=$abstol_bench reltol=2e-4 trtol=3
   let tstop = 151e-6 + 12*(1+3*$speed)*$estimate_1x
-  set tstep = "$&tstep"
   set tstop = "$&tstop"
-  * the transients keep the default abstol, because with abstol=1e-15 the slow corner
-  * stalls in its first ramp or overruns its time
+  save v(phi)
   * phi rises with the supply, then falls twice after the ready edge; the first ramp
   * starts from a clamped ramp node, so the period is taken from the second ramp on
   stop when v(phi) > $half
-  tran $tstep $tstop uic
+  tran $tmax $tstop 0 $tmax uic
   delete all
   stop when v(phi) < $half
   resume

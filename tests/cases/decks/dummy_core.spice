@@ -25,4 +25,9 @@ rjb JB VSS 1meg
 .subckt sense_src VDD VSS VCAS ISNS ICMP
 bs VDD ISNS i='2*0.505e-12*0.3*((temper+273.15)/310.15)/dummy_base'
 bc VDD ICMP i='1n'
+* the pair's inner nodes, which the bench presets
+rsmid smid VSS 1g
+rscas scas VSS 1g
+rrmid rmid VSS 1g
+rrcas rcas VSS 1g
 .ends
