@@ -1,76 +1,85 @@
-cap_bank with toggle: effective capacitance of each bank and off-switch leakage in both speeds
+cap_bank with the comparator and toggle: effective capacitance of each bank and off-switch leakage in both speeds
 .include $ROOT/cells/sense_src.spice
 .include $ROOT/cells/cap_bank.spice
+.include $ROOT/cells/comparator.spice
 
-* the supply and the bench levels are steady for the operating point and ramp from
-* 0 v in the transients, placed at run time like the ready edge
-vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+* bench_on is 0 while the sensing pair alone is run for the ramp time, and every bench
+* source then stays at 0 V; the supply, bias and control ramp up from 0 V over tsup
+.param bench_on=0 speed_on=0 tsup=1 trdy=1
+.param vbench={vdd*bench_on} vestimate={vdd*(1 - bench_on)}
+vsup vdd 0 pwl(0 0 {tsup} {vbench})
 
 * the sensing source has its own filtered supply, because on the ideal one the step
-* stalls at the supply's branch current at the slow corner
+* stalls at the supply's branch current at the slow corner; the comparator on that
+* filter stalls it at its release after a trip
 rsrc vdd vdds 1k
 csrc vdds 0 10p
 
-* sensing current
-vcasr vcasr 0 dc {vdd-0.42} pwl(0 {vdd-0.42} 1 {vdd-0.42})
+* sensing current into the ramp, read by a 0 V probe
+vcasr vcasr 0 pwl(0 0 {tsup} {max(vbench - 0.42, 0)})
 rcas vcasr vcas 1meg
 ccas vcas 0 1p
 xsrc vdds 0 vcas isns icmp sense_src
-rcmpb icmp 0 100meg
+vis isns ramp 0
 
-* the resistor slows the swing of the source's drain at each bank swap, which
-* otherwise stalls the step at vcas; in series with the cascode it costs no current
-risns isns isnsr 10meg
-vis isnsr ramp 0
-
-* blocks under test
+* blocks under test, with the comparator biased from the replica current as in osc_core
 xbank 0 ramp ga gb ra rb ja jb ha hb clr cap_bank
+xcmp vdd 0 ramp vptat icmp cmp comparator
 xtog vdd 0 cmp rdy speed phi ga gb ra rb ja jb ha hb clr toggle
 cphi phi 0 5f
 
-* comparator instrument, trips about 2 mV short of vptat, with 40 mV of hysteresis
-* fed back from its output; a sharper one stalls the step at the swaps
-bptat vptat 0 v='0.3*(temper+273.15)/310.15'
-bcmp cmpi 0 v='v(vdd)*0.5*(1 + tanh((v(ramp) - v(vptat) + 0.04*v(cmp)/v(vdd))/1m))'
-rcmpo cmpi cmp 100k
-ccmpo cmp 0 10f
+* vptat stand-in, ramped with the supply
+bptat vptat_src 0 v='{bench_on}*0.3*(temper+273.15)/310.15*min(time/{tsup}, 1)'
+rptat vptat_src vptat 100k
+cptat vptat 0 1p
 
 * ready and speed
-vrdy rdys 0 pwl(0 0 1u 0 1.1u {vdd})
+vrdy rdys 0 pwl(0 0 {trdy} 0 {trdy + 100n} {vbench})
 rrdy rdys rdy 10k
 crdy rdy 0 5f
-vspeed speeds 0 dc 0 pwl(0 0 1 0)
+vspeed speeds 0 pwl(0 0 {tsup} {vbench*speed_on})
 rspeed speeds speed 10k
 cspeed speed 0 5f
+
+* sensing pair alone, from near its end state, because its operating point at ss needs
+* the transient fallback; its sources are at 0 V in the measured runs
+vest est_vdd 0 {vestimate}
+vest_cas est_cas 0 {max(vestimate - 0.42, 0)}
+xest est_vdd 0 est_cas est_isns est_icmp sense_src
+vest_isns est_isns 0 {0.15*(1 - bench_on)}
+vest_icmp est_icmp 0 {0.15*(1 - bench_on)}
+.ic v(xest.smid)={max(vestimate - 0.12, 0)} v(xest.scas)={max(vestimate - 0.25, 0)}
++ v(xest.rmid)={max(vestimate - 0.12, 0)} v(xest.rcas)={max(vestimate - 0.25, 0)}
+
+* levels for the control section
+vlevel supply_level 0 {vdd}
+btemp temp_node 0 v='temper'
 
 .control
 set num_threads=1
 set bad = 0
 
-foreach speed 1 4
-  reset
-  if $speed = 4
-    alter vspeed dc = $vsupply
-    alter @vspeed[pwl] = [ 0 $vsupply 1 $vsupply ]
-  end
+* sensing current, averaged over the last 40 ms
+save v(temp_node) v(supply_level) i(vest_isns)
+option abstol=1e-13
+tran 1m 120m uic
+let sensing_current = -1
+meas tran sensing_current avg i(vest_isns) from=80m to=120m
+if sensing_current <= 0
+  echo "error: no sensing current"
+  let sensing_current = 1e-12
+end
+let vp = 0.3*(v(temp_node)[0] + 273.15)/310.15
+let vsupply = v(supply_level)[0]
+let half = vsupply/2
+set vp = "$&vp"
+set vsupply = "$&vsupply"
+set half = "$&half"
+set sensing_current = "$&sensing_current"
+destroy all
 
-* operating point with the default current tolerance, for the ramp time and the
-* transient's start; at the slow corner it needs ngspice's transient fallback
-  option abstol=1e-12
-  op
-  if $speed = 1
-    let vsupply = v(vdd)
-    let half = vsupply/2
-    set vsupply = "$&vsupply"
-    set half = "$&half"
-  end
-  let vp = v(vptat)
-  let is0 = i(vis)
-  if is0 le 0
-    set bad = 1
-    let is0 = 1e-12
-  end
-  let tramp = 0.505e-12*$speed*vp/is0
+foreach speed 1 4
+  let tramp = 0.505e-12*$speed*$vp/$sensing_current
 * the step limit is 1/800 of the 1x period, as the whole-sensor runs need at the slow
 * corner, and half that share of the 4x period
   let tstep = tramp/400
@@ -80,22 +89,24 @@ foreach speed 1 4
   let tstop = 20*tramp
   let tsup = tramp/50
   let trdy = tramp/10
-  let trdy_end = trdy + 100e-9
-  let vcas = v(vcasr)
-  let vspeed = v(speeds)
+  let trdy_end = trdy + 200e-9
+  set trdy_end = "$&trdy_end"
   let tguard = tramp/20
   set tguard = "$&tguard"
-  set vp = "$&vp"
   set tstep = "$&tstep"
   set tstop = "$&tstop"
-  alter @vsup[pwl] = [ 0 0 $&tsup $vsupply ]
-  alter @vcasr[pwl] = [ 0 0 $&tsup $&vcas ]
-  alter @vspeed[pwl] = [ 0 0 $&tsup $&vspeed ]
-  alter @vrdy[pwl] = [ 0 0 $&trdy 0 $&trdy_end $vsupply ]
+  set tsup = "$&tsup"
+  set trdy = "$&trdy"
+  alterparam bench_on = 1
+  alterparam tsup = $tsup
+  alterparam trdy = $trdy
+  if $speed = 4
+    alterparam speed_on = 1
+  end
+  reset
 
-* a tight current tolerance keeps the picoampere nodes from stalling the step,
-* but it fails the operating point at the slow corner, so it is set here only, and
-* the transient starts from the dead supply
+* a tight current tolerance keeps the picoampere nodes from stalling the step; the
+* transient starts from the dead supply
   option abstol=1e-15
   save v(ramp) v(cmp) v(ga) v(gb) i(vis)
   + @n.xbank.xsa1.nsg13_lv_nmos[ids] @n.xbank.xsb1.nsg13_lv_nmos[ids]
@@ -104,21 +115,26 @@ foreach speed 1 4
   + @n.xbank.xha1.nsg13_lv_nmos[ids] @n.xbank.xhb1.nsg13_lv_nmos[ids]
   + @n.xbank.xcl1.nsg13_lv_nmos[ids]
 
-* three ramp ends, then the swap after the last
-  stop when v(cmp) > $half
+* from the ready edge, three ramp ends, then the swap after the last; the comparator's
+* output can pass half supply while its bias comes up with the supply, so any high level
+* at the ready edge is waited out first
+  stop when time > $trdy_end
   tran $tstep $tstop 0 $tstep
-  repeat 2
+  delete all
+  let level = v(cmp)[length(time)-1]
+  if level > $half
+    stop when v(cmp) < $half
+    resume
+    delete all
+  end
+  repeat 3
+    stop when v(cmp) > $half
+    resume
     delete all
     stop when v(cmp) < $half
     resume
     delete all
-    stop when v(cmp) > $half
-    resume
   end
-  delete all
-  stop when v(cmp) < $half
-  resume
-  delete all
 
 * charge and leakage over two whole ramps, each between two crossings of a level
 * 10 mV short of vptat, where the ramp is still straight and the crossing is found

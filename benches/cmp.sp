@@ -1,118 +1,138 @@
-comparator delay, offset and current in a relaxation loop
+comparator delay, offset and current in the relaxation loop of sense_src, cap_bank and toggle
 * the blocks inside the drawn core, as schematics
 .include $ROOT/cells/sense_src.spice
+.include $ROOT/cells/cap_bank.spice
 .include $ROOT/cells/comparator.spice
 
-* second-order gear loses the timestep at the regenerative edges
-.option maxord=1
+* bench_on is 0 while the sensing pair alone is run for the ramp time, and every bench
+* source then stays at 0 V; the supply, bias and control ramp up from 0 V over tsup
+.param bench_on=0 speed_on=0 tsup=1 trdy=1
+.param vbench={vdd*bench_on} vestimate={vdd*(1 - bench_on)}
+vsup vdd 0 pwl(0 0 {tsup} {vbench})
 
-vsup vdd 0 {vdd}
-vcasr vcasr 0 {vdd-0.42}
+* the sensing source has its own filtered supply, because on the ideal one the step
+* stalls at the supply's branch current at the slow corner; the comparator on that
+* filter stalls it at its release after a trip
+rsrc vdd vdds 1k
+csrc vdds 0 10p
+
+* the loop of osc_core, with the comparator's supply current read by a 0 V probe
+vcasr vcasr 0 pwl(0 0 {tsup} {max(vbench - 0.42, 0)})
 rcas vcasr vcas 1meg
 ccas vcas 0 1p
-
-* ramp source and comparator
-xsrc vdd 0 vcas isns icmp sense_src
-vis isns ramp 0
+xsrc vdds 0 vcas ramp icmp sense_src
 vic vdd vddc 0
 xdut vddc 0 ramp inn icmp cmp comparator
-cl cmp 0 5f
+xbank 0 ramp ga gb ra rb ja jb ha hb clr cap_bank
+xtog vdd 0 cmp rdy speed phi ga gb ra rb ja jb ha hb clr toggle
+cphi phi 0 5f
 
-* ramp capacitor, three extra units grounded by sspd for 4x
-xcr1 ramp 0 cap_cmim w=18.3u l=18.3u
-xcr2 ramp cbot cap_cmim w=18.3u l=18.3u
-xcr3 ramp cbot cap_cmim w=18.3u l=18.3u
-xcr4 ramp cbot cap_cmim w=18.3u l=18.3u
-sspd cbot 0 spd 0 swspd
-vspd spd 0 0
-.model swspd sw vt=0.5 vh=0.1 ron=1k roff=1e15
-
-* vptat stand-in
-vinn innr 0 0.3
+* vptat stand-in, ramped with the supply
+binn innr 0 v='{bench_on}*0.3*(temper+273.15)/310.15*min(time/{tsup}, 1)'
 rinn innr inn 1meg
 xci inn 0 cap_cmim w=5.75u l=5.75u
 
-* reset switch driven by cmp through two inverters
-xan rb cmp 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xap rb cmp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xbn rg rb 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xbp rg rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xsw rsw rg 0 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* ready and speed
+vrdy rdys 0 pwl(0 0 {trdy} 0 {trdy + 100n} {vbench})
+rrdy rdys rdy 10k
+crdy rdy 0 5f
+vspeed speeds 0 pwl(0 0 {tsup} {vbench*speed_on})
+rspeed speeds speed 10k
+cspeed speed 0 5f
 
-* slows the ramp collapse, since a collapse within a few ns stalls the
-* timestep inside sense_src
-rsw ramp rsw 100k
+* sensing pair alone, from near its end state, because its operating point at ss needs
+* the transient fallback; its sources are at 0 V in the measured runs
+vest est_vdd 0 {vestimate}
+vest_cas est_cas 0 {max(vestimate - 0.42, 0)}
+xest est_vdd 0 est_cas est_isns est_icmp sense_src
+vest_isns est_isns 0 {0.15*(1 - bench_on)}
+vest_icmp est_icmp 0 {0.15*(1 - bench_on)}
+.ic v(xest.smid)={max(vestimate - 0.12, 0)} v(xest.scas)={max(vestimate - 0.25, 0)}
++ v(xest.rmid)={max(vestimate - 0.12, 0)} v(xest.rcas)={max(vestimate - 0.25, 0)}
 
-* holds ramp at 0 V for the operating point, released after 1 ns
-shold ramp 0 hold 0 swhold
-vhold hold 0 pwl(0 1 1n 0)
-.model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e15
+* levels for the control section
+vlevel supply_level 0 {vdd}
+btemp temp_node 0 v='temper'
 
 .control
 set num_threads=1
-op
-let vh = v(vdd)/2
-set vh = "$&vh"
-let tguess = 505e-15*0.3/abs(i(vis))
-let tceil = 1000*tguess
-set tguess = "$&tguess"
-set tceil = "$&tceil"
-
-* at the slow corner the operating point of sense_src may not converge and the
-* sensing current then settles during the run, so the ramp time is taken from
-* the slope of the first ramp and only ramps 3 to 5 are measured
-
-* a tight current tolerance keeps the pA nodes of sense_src from stalling the
-* timestep, but it hinders the operating point, so it is set only here
-option abstol=1e-15
-
-save v(ramp) v(inn) v(cmp) v(rg) i(vic)
-stop when v(ramp) > 0.12
-tran $tguess $tceil
-delete all
-let t1 = -1
-let t2 = -1
-meas tran t1 when v(ramp)=0.06 rise=1
-meas tran t2 when v(ramp)=0.12 rise=1
-if t2 <= t1
-  quit 1
-end
-let tramp = 0.3*(t2 - t1)/0.06
-let tmax1 = tramp/400
-let tmax4 = tramp/100
-let tstop1 = 8*tramp
-let tstop4 = 32*tramp
-set tmax1 = "$&tmax1"
-set tmax4 = "$&tmax4"
-set tstop1 = "$&tstop1"
-set tstop4 = "$&tstop4"
-
 set bad = 0
+
+* sensing current, averaged over the last 40 ms
+save v(temp_node) v(supply_level) i(vest_isns)
+option abstol=1e-13
+tran 1m 120m uic
+let sensing_current = -1
+meas tran sensing_current avg i(vest_isns) from=80m to=120m
+if sensing_current <= 0
+  echo "error: no sensing current"
+  let sensing_current = 1e-12
+end
+let vp = 0.3*(v(temp_node)[0] + 273.15)/310.15
+let supply = v(supply_level)[0]
+let tramp = 0.505e-12*vp/sensing_current
+
+* largest step 1/200 of the 1x period, and 1/800 at ss, the only corner at 0.9 V
+let tmax = tramp/100
+if supply < 1
+  let tmax = tramp/400
+end
+let level_low = 0.65*vp
+let level_high = 0.9*vp
+let vh = supply/2
+set vh = "$&vh"
+set vp = "$&vp"
+set level_low = "$&level_low"
+set level_high = "$&level_high"
+set tramp = "$&tramp"
+set tmax = "$&tmax"
+destroy all
+
 foreach speed 1 4
+  let tsup = $tramp/50
+  let trdy = $tramp/10
+  let trdy_end = trdy + 200e-9
+  let tstop = trdy + 8*$speed*$tramp
+  set tsup = "$&tsup"
+  set trdy = "$&trdy"
+  set trdy_end = "$&trdy_end"
+  set tstop = "$&tstop"
+  alterparam bench_on = 1
+  alterparam tsup = $tsup
+  alterparam trdy = $trdy
   if $speed = 4
-    alter vspd dc=1
-    set tmaxs = $tmax4
-    set tstops = $tstop4
-  else
-    set tmaxs = $tmax1
-    set tstops = $tstop1
+    alterparam speed_on = 1
+  end
+  reset
+* a tight current tolerance keeps the picoampere nodes from stalling the step; the
+* whole-sensor set (a thousandth of the sensing current) stops during the supply ramp
+  option abstol=1e-15
+  save v(ramp) v(inn) v(cmp) i(vic)
+
+* from the ready edge, five ramp ends; any high level of the comparator's output at the
+* ready edge, while its bias comes up with the supply, is waited out first
+  stop when time > $trdy_end
+  tran $tmax $tstop 0 $tmax
+  delete all
+  let level = v(cmp)[length(time)-1]
+  if level > $vh
+    stop when v(cmp) < $vh
+    resume
+    delete all
+  end
+  stop when v(cmp) > $vh
+  resume
+  delete all
+  repeat 4
+    stop when v(cmp) < $vh
+    resume
+    delete all
+    stop when v(cmp) > $vh
+    resume
+    delete all
   end
 
-* eight estimated ramps, of which 3 to 5 are measured
-* a run that ends early, when the step collapses at a regenerative edge, is
-* repeated with a smaller step
-  set tmx = $tmaxs
-  repeat 3
-    tran $tmx $tstops 0 $tmx
-    let tend = time[length(time)-1]
-    let tsp = $tstops
-    if tend > 0.999*tsp
-      break
-    end
-    let tmx = 0.6*$tmx
-    set tmx = "$&tmx"
-  end
-
+* ramps 3 to 5 after the ready edge, each from the trip that ended the ramp before
   let tdsum = 0
   let thsum = 0
   let offsum = 0
@@ -124,14 +144,16 @@ foreach speed 1 4
     let t2 = -1
     let tc = -1
     let vi = -1
-    meas tran ts when v(rg)=$vh fall=$km
+    meas tran ts when v(cmp)=$vh rise=$km td=$trdy_end
     if ts < 0
       set bad = 1
       let ts = 0
     end
-    meas tran t1 when v(ramp)=0.2 rise=1 td=$&ts
-    meas tran t2 when v(ramp)=0.27 rise=1 td=$&ts
-    meas tran tc when v(cmp)=$vh rise=1 td=$&ts
+* the ramp is sought a twentieth of a ramp after the trip, once the swap has pulled it down
+    let after = ts + $speed*$tramp/20
+    meas tran t1 when v(ramp)=$level_low rise=1 td=$&after
+    meas tran t2 when v(ramp)=$level_high rise=1 td=$&after
+    meas tran tc when v(cmp)=$vh rise=1 td=$&t2
     meas tran vi find v(inn) at=$&t1
     if t1 <= ts
       set bad = 1
@@ -148,10 +170,10 @@ foreach speed 1 4
     end
 
 * crossing extrapolated from the ramp slope, so an early trip gives a negative delay
-    let slope = 0.07/(t2 - t1)
-    let tx = t2 + (vi - 0.27)/slope
+    let slope = ($level_high - $level_low)/(t2 - t1)
+    let tx = t2 + (vi - $level_high)/slope
     let tdsum = tdsum + tc - tx
-    let thsum = thsum + tx - ts
+    let thsum = thsum + tc - ts
     let offsum = offsum + slope*(tc - tx)
   end
   let frac = 100*tdsum/thsum
@@ -163,8 +185,8 @@ foreach speed 1 4
   if $speed = 1
     let ta = -1
     let tb = -1
-    meas tran ta when v(rg)=$vh fall=2
-    meas tran tb when v(rg)=$vh fall=5
+    meas tran ta when v(cmp)=$vh rise=2 td=$trdy_end
+    meas tran tb when v(cmp)=$vh rise=5 td=$trdy_end
     if tb <= ta
       set bad = 1
     end
@@ -196,6 +218,7 @@ foreach speed 1 4
     set qedge = "$&qedge"
     set kick = "$&kick"
   end
+  destroy all
 end
 
 if $bad = 0

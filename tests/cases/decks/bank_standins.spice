@@ -5,6 +5,19 @@
 .subckt sense_src VDD VSS VCAS ISNS ICMP
 bs VDD ISNS i='standin_is'
 bc VDD ICMP i='1n'
+* the pair's inner nodes, which the bench presets
+rsmid smid VSS 1g
+rscas scas VSS 1g
+rrmid rmid VSS 1g
+rrcas rcas VSS 1g
+.ends
+
+* trips about 2 mV short of inn, with 40 mV of hysteresis fed back from its output
+.subckt comparator VDD VSS INP INN ICMP CMP
+rbias ICMP VSS 1meg
+bcmp cmpi VSS v='v(VDD)*0.5*(1 + tanh((v(INP) - v(INN) + 0.04*v(CMP)/v(VDD))/1m))'
+rcmpo cmpi CMP 100k
+ccmpo CMP VSS 10f
 .ends
 
 .subckt sg13_lv_nmos d g s b
