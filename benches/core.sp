@@ -19,7 +19,18 @@ cptat vptat 0 1p
 bcas vcas_src 0 v='max(v(vdd) - 0.42, 0)'
 rcas vcas_src vcas 100k
 ccas vcas 0 1p
-vrdy rdy_src 0 pwl(0 0 150u 0 151u {vbench})
+* the ready edge with breakpoints 1 us apart from 10 us before it to 50 us after it,
+* because at ss a long step into the release of the banks stops the run
+vrdy rdy_src 0 pwl(0 0 140u 0 141u 0 142u 0 143u 0 144u 0 145u 0 146u 0 147u 0 148u 0
++ 149u 0 150u 0 151u {vbench} 152u {vbench} 153u {vbench} 154u {vbench} 155u {vbench}
++ 156u {vbench} 157u {vbench} 158u {vbench} 159u {vbench} 160u {vbench} 161u {vbench}
++ 162u {vbench} 163u {vbench} 164u {vbench} 165u {vbench} 166u {vbench} 167u {vbench}
++ 168u {vbench} 169u {vbench} 170u {vbench} 171u {vbench} 172u {vbench} 173u {vbench}
++ 174u {vbench} 175u {vbench} 176u {vbench} 177u {vbench} 178u {vbench} 179u {vbench}
++ 180u {vbench} 181u {vbench} 182u {vbench} 183u {vbench} 184u {vbench} 185u {vbench}
++ 186u {vbench} 187u {vbench} 188u {vbench} 189u {vbench} 190u {vbench} 191u {vbench}
++ 192u {vbench} 193u {vbench} 194u {vbench} 195u {vbench} 196u {vbench} 197u {vbench}
++ 198u {vbench} 199u {vbench} 200u {vbench})
 rrdy rdy_src rdy 10k
 crdy rdy 0 5f
 vspeed speed_src 0 {speed_level}
