@@ -72,12 +72,10 @@ let vp = 0.3*(v(temp_node)[0] + 273.15)/310.15
 let supply = v(supply_level)[0]
 let tramp = 0.505e-12*vp/sensing_current
 
-* largest step 1/200 of the 1x period, and 1/794 at ss, the only corner at 0.9 V; at ss
-* the 1x run stopped at the first release after a trip with 1/800 and 1/1600 and passed
-* it with 1/794
+* largest step 1/200 of the 1x period, and 1/800 at ss, the only corner at 0.9 V
 let tmax = tramp/100
 if supply < 1
-  let tmax = tramp/397
+  let tmax = tramp/400
 end
 let level_low = 0.65*vp
 let level_high = 0.9*vp

@@ -621,3 +621,105 @@ The power bench at tt (signoff sim after the ratio bench, extracted core) read 1
 take over half an hour on a 2-core machine, so the whole-sensor benches have 100 minutes.
 .ci/run on a clean clone of commit f007b0a then took 137 CPU-minutes and 1770 s of wall time
 on 8 cores, with every sign-off figure equal to that of commit 1af17be.
+
+Block benches at the slow corner
+--------------------------------
+
+The core, bank and comparator benches take their time step from the same estimate as the
+whole-sensor benches (see "Operating point of the sensing pair at ss"): a copy of sense_src
+alone is run for 120 ms from near its end state at abstol 1e-13, and its current is averaged
+over the last 40 ms (8.97 pA at slow, 0.364 nA at tt, 7.49 nA at fast). The copy sits in the
+same deck. A parameter holds every bench source of the circuit under test at 0 V during the
+estimate, and alterparam with reset then takes the copy's sources to 0 V and brings the
+bench up, so the copy carries no current in the measured transients. No bench solves an
+operating point any more, because every measured transient starts from the dead supply.
+
+A transient that stops anywhere in a deck voids the whole run, because signoff counts
+"Timestep too small" in the log as an error. A deck therefore cannot retry a stopped
+attempt at another step, and each bench must pass its events at the first attempt with
+the step and tolerances that it is given. The probes below were standalone ngspice runs
+of copies of the decks with signoff's slow header (ss, 0.9 V, 0 °C), on the schematic
+unless named.
+
+**Core bench** (signoff sim of the core bench, extracted osc_core). The deck now uses an
+abstol of a thousandth of I_S, reltol 2e-4 and trtol 3, and a largest step of 1/200 of the
+estimated 1x period (1/800 at the slow corner, the only corner at 0.9 V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - corner
+     - 1x period
+     - 4x period
+     - core_speed_ratio
+   * - tt, before
+     - 945.49 µs
+     - 3774.7 µs
+     - 3.9923 (161 CPU-s)
+   * - tt
+     - 944.8 µs
+     - 3773.1 µs
+     - 3.9935 (53 CPU-s)
+   * - slow
+     - 39.786 ms
+     - 159.78 ms
+     - 4.0159 (428 CPU-s)
+   * - fast
+     - 46.72 µs
+     - 187.31 µs
+     - 4.0092 (70 CPU-s)
+
+Under the planted layout fault (a dummy unit on bank A) the slow 1x run stopped at
+150.3 µs, at the ready edge, with ngspice naming xcore.xsense_smid, while tt and fast read
+3.055 and 3.066. The ready source now has breakpoints 1 µs apart from 140 to 200 µs, and
+a copy of the fault's slow 1x run with them passed the edge and read a 1x period of
+57.31 ms.
+
+**Bank bench** (cap_bank, toggle, sense_src and the comparator schematic biased from the
+replica current). The tanh instrument is gone, so C_eff now holds the charge that a bank
+takes up to the comparator's trip, offset and delay included: 515.0 fF in 1x and 2042.0 fF
+in 4x at tt against 506.5 and 2019 fF with the instrument, and the ratio falls from 3.986
+to 3.965, because the delay is a larger share of the 1x ramp. The leakage share is
+unchanged (1.39 % at tt). Runs of the 1x half of the slow deck, to past the second release
+of the comparator:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - supplies and tolerances
+     - result
+   * - sense_src and comparator on the 1 kΩ supply filter, abstol 1e-15, reltol 1e-4, trtol 1
+     - stops at 18.20 ms (first release, node vdds)
+   * - both on the ideal supply, same tolerances
+     - stops at 18.18 ms (node isns)
+   * - both on the filter, abstol a thousandth of I_S, reltol 2e-4, trtol 3
+     - stops at 0.19 ms, in the supply ramp
+   * - sense_src on the filter, the comparator on the ideal supply, abstol 1e-15
+     - passes; the whole deck completes both speeds in 297 CPU-s
+
+The bench keeps the last arrangement. At slow it reads C_eff of 559.0 fF in 1x and
+2215.3 fF in 4x, a ratio of 3.963, a match of 0.0009 % and a leakage of 0.118 %.
+
+**Comparator bench** (sense_src, cap_bank, toggle and the comparator, the loop of osc_core
+on schematics, with the comparator on the ideal supply as in the bank bench). The delay is
+read from the trip that ends each of ramps 3 to 5 after the ready edge, over the time from
+the trip before it, which is the half-period of the loop. At tt it reads 0.797 % in 1x and
+0.268 % in 4x against 0.796 and 0.260 % for the ramp with ideal switches. Runs of the 1x
+half of the slow deck, to past the second release, abstol 1e-15, at largest steps given as a
+share of the estimated ramp: 1/400 stopped at 18.19 ms (node vdds), 1/800 at 18.18 ms, and
+1/397 passed. The whole slow deck at 1/397 (signoff sim of the comparator bench) then
+stopped at 51.17 ms in 1x, at the third release, and at 132.4 ms in 4x, each time with
+ngspice naming vdds, so the bench keeps 1/400 of the ramp (1/800 of the 1x period) and
+cmp_delay has no slow figure yet. Every stop of this bench and of the bank bench named
+the sensing source's filtered supply or the ramp node at a release of the comparator.
+
+**Noise bench.** The operating point of the zero-VGS pair at slow converges only with
+reltol 1e-3 (2e-4, 3e-4 and 5e-4 end in the transient fallback, with nodesets from a
+transient or without), and at tt that tolerance moved the one-degree slope of the period
+by 0.6 %. The bench now solves its operating points at reltol 1e-3 and takes the period's
+temperature slope over 4 °C centred on the corner, which at tt reads 5.173 %/°C against
+5.166 %/°C for the forward one-degree slope at reltol 1e-4. The resolution reads 0.0197,
+0.0178 and 0.0279 °C rms at tt, slow and fast (signoff sim of the noise bench), with no
+transient fallback at any corner.
