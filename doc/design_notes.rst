@@ -674,14 +674,18 @@ Under the planted layout fault (a dummy unit on bank A) the slow 1x run stopped 
 150.3 µs, at the ready edge, with ngspice naming xcore.xsense_smid, while tt and fast read
 3.055 and 3.066. The ready source now has breakpoints 1 µs apart from 140 to 200 µs, and
 a copy of the fault's slow 1x run with them passed the edge and read a 1x period of
-57.31 ms.
+57.31 ms. signoff run of signoff/osc_core.toml with the breakpoints then passed DRC, LVS
+and the row at every corner, but under the fault the tt 4x run stopped at 150.24 µs, at
+the ready edge (xcore.xsense_smid), and 2 of the 3 fault runs gave no value, so the fault
+is not counted as caught. The ready edge of the faulted core wants another cure.
 
 **Bank bench** (cap_bank, toggle, sense_src and the comparator schematic biased from the
 replica current). The tanh instrument is gone, so C_eff now holds the charge that a bank
 takes up to the comparator's trip, offset and delay included: 515.0 fF in 1x and 2042.0 fF
 in 4x at tt against 506.5 and 2019 fF with the instrument, and the ratio falls from 3.986
 to 3.965, because the delay is a larger share of the 1x ramp. The leakage share is
-unchanged (1.39 % at tt). Runs of the 1x half of the slow deck, to past the second release
+unchanged (1.39 % at tt, 3.41 % at fast), and at fast C_eff reads 474.2 and 1880.7 fF, a
+ratio of 3.966 (signoff sim of the bank bench, 71 and 65 CPU-s at tt and fast). Runs of the 1x half of the slow deck, to past the second release
 of the comparator:
 
 .. list-table::
