@@ -684,6 +684,7 @@ A 14 fF MIM capacitor on each latch node (la1, lb1) now holds it through the cha
 with it the deck at the same four steps gave one correct 1x ramp and three stops at the
 ready edge, and no flip. The latch is the only toggle node that floats during a change of
 RA or RB, so no other node needs it.
+
 Block benches at the slow corner
 --------------------------------
 

@@ -1,46 +1,40 @@
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-STAND_INS = ROOT / "tests" / "cases" / "decks" / "dummy_core.spice"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$")
+sys.path.insert(0, str(ROOT / "benches"))
+
+import core  # noqa: E402
+from sensor import BenchError  # noqa: E402
 
 
-def run_core(workdir, temp=37.0, vdd=1.2, params=None):
-    """Run benches/core.sp on the stand-ins and return its figures."""
-    assert shutil.which("ngspice"), "ngspice is needed for the deck tests"
-    lines = (ROOT / "benches" / "core.sp").read_text().splitlines()
-    body = [line for line in lines[1:] if not line.startswith(".include $ROOT")]
-    header = [lines[0], f".temp {temp}", f".param vdd={vdd}", f".include {STAND_INS}"]
-    header += [f".param {name}={value}" for name, value in (params or {}).items()]
-    path = Path(workdir) / "core.sp"
-    path.write_text("\n".join(header + body) + "\n")
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in run.stdout.splitlines():
-        if match := FIGURE.match(line):
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return figures
+@pytest.mark.parametrize("temp,vdd,vptat,vcas", [(37.0, 1.2, 0.3, 0.78), (0.0, 0.9, 0.26422, 0.48),
+                                                  (70.0, 1.32, 0.33193, 0.90)])
+def test_bench_levels_known(temp, vdd, vptat, vcas):
+    level, cascode = core.bench_levels(temp, vdd)
+    assert level == pytest.approx(vptat, abs=1e-4)
+    assert cascode == pytest.approx(vcas, abs=1e-9)
 
 
-def figure(figures, name):
-    values = figures.get(name, [])
-    assert len(values) == 1, f"{name} printed {len(values)} times"
-    return values[0]
+@pytest.mark.parametrize("periods,ratio", [({0: 1e-3, 1: 4e-3}, 4.0), ({0: 4e-3, 1: 1e-3}, 0.25),
+                                           ({0: 40e-3, 1: 152e-3}, 3.8)])
+def test_speed_ratio_is_4x_over_1x(periods, ratio):
+    assert core.speed_ratio(periods) == pytest.approx(ratio)
 
 
-@pytest.mark.parametrize("ratio,temp,vdd", [(4.0, 37.0, 1.2), (3.7, 0.0, 0.9), (4.3, 70.0, 1.32)])
-def test_core_known_ratio(tmp_path, ratio, temp, vdd):
-    figures = run_core(tmp_path, temp=temp, vdd=vdd, params={"dummy_ratio": ratio})
-    assert figure(figures, "period_1x_us") == pytest.approx(300.0, rel=2e-3)
-    assert figure(figures, "period_4x_us") == pytest.approx(300.0 * ratio, rel=2e-3)
-    assert figure(figures, "speed_ratio") == pytest.approx(ratio, rel=2e-3)
+@pytest.mark.parametrize("bad", [{0: 0.0, 1: 4e-3}, {0: 1e-3, 1: -4e-3}])
+def test_speed_ratio_refuses_a_dead_speed(bad):
+    with pytest.raises(BenchError):
+        core.speed_ratio(bad)
 
 
-def test_core_dead_prints_no_figure(tmp_path):
-    figures = run_core(tmp_path, params={"dummy_alive": 0})
-    assert not figures.keys() & {"speed_ratio", "period_1x_us", "period_4x_us"}
+def test_loop_netlist_holds_the_core_and_the_loop_cells(tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text(".subckt osc_core VDD VSS\nX6 xbank_ca VSS cap_cmim l=18.3u w=18.3u\n.ends\n")
+    text = core.loop_netlist(extracted, tmp_path / "loop.spice").read_text()
+    assert text.startswith(".subckt osc_core")
+    assert ".subckt toggle" in text and ".subckt out_buf" in text
+    with pytest.raises(BenchError):
+        core.loop_netlist(tmp_path / "missing.spice", tmp_path / "loop.spice")
