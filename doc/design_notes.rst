@@ -740,7 +740,14 @@ a copy of the fault's slow 1x run with them passed the edge and read a 1x period
 57.31 ms. signoff run of signoff/osc_core.toml with the breakpoints then passed DRC, LVS
 and the row at every corner, but under the fault the tt 4x run stopped at 150.24 µs, at
 the ready edge (xcore.xsense_smid), and 2 of the 3 fault runs gave no value, so the fault
-is not counted as caught. The ready edge of the faulted core wants another cure.
+is not counted as caught. The core bench is therefore no longer a plain deck but a command
+bench (benches/core.py) that runs the model bench's core deck on the extracted osc_core with
+the schematic toggle, VPTAT at 0.3 V scaled with absolute temperature and VCAS 0.42 V below
+the supply, each speed from the supply ramp and a ready edge at 150 µs, and repeats a run
+that the solver stops with the next attempt of the whole-sensor benches' sequence. Its
+periods come from the comparator's trips rather than PHI's falls. signoff sim of it read
+core_speed_ratio 3.9909, 4.0127 and 4.0091 at tt, slow and fast (944.94 and 3771.2 µs at tt),
+each run at its first attempt, in 81, 281 and 72 CPU-s.
 
 **Bank bench** (cap_bank, toggle, sense_src and the comparator schematic biased from the
 replica current). The tanh instrument is gone, so C_eff now holds the charge that a bank
