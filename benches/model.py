@@ -39,6 +39,10 @@ PTAT_SETTLED = 5e-4
 CORE_READY = 150e-6
 CORE_RISES = 3
 
+# the run stops on its trips, so its stop time only bounds a dead core; at slow the ramp
+# runs 1.34 times the estimate from UNIT_CAP, and a core with a bank unit too many twice it
+CORE_SLACK = 3
+
 # changes of OUT in the model run: the first at time zero, then three whole periods
 MODEL_CHANGES = 8
 
@@ -446,7 +450,7 @@ class ModelBench:
                 currents=" ".join(probe for probe, _ in probes),
                 abstol=f"{tolerances.abstol_for(current):.2g}", reltol=f"{tolerances.reltol:g}",
                 trtol=f"{tolerances.trtol:g}", tstep=f"{2 * half_estimate / attempt.divisor:.5g}",
-                tstop=f"{CORE_READY + (CORE_RISES + 3) * units * half_estimate:.4g}",
+                tstop=f"{CORE_READY + CORE_SLACK * (CORE_RISES + 3) * units * half_estimate:.4g}",
                 rises=CORE_RISES, half=f"{self.vdd / 2:g}")
             name = (f"core_{sensor.speed_name(speed)}" + temp_suffix(temp)
                     + (f"_retry{number}" if number else ""))

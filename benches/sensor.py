@@ -71,14 +71,17 @@ class Attempt:
 
 
 # a run stopped by the solver is run again with the next attempt, because at an event the
-# stop depends on the step sequence; at ss the sets and steps alternate, so that one case
-# that stops at every step of one set gets the other (design notes, "Attempt sequence at
-# the slow corner")
+# stop depends on the step sequence; at ss most stops fall on the ready edge, which the
+# breakpoint window carries more often, and the tight set comes every third attempt for the
+# cases that one set stops at every step (design notes, "Attempt sequence at the slow corner")
 ATTEMPTS = {
-    "ss": (Attempt("bench", 800), Attempt("tight", 801), Attempt("bench", 797, True),
-           Attempt("tight", 796, True), Attempt("bench", 803), Attempt("tight", 805, True)),
+    "ss": (Attempt("bench", 800, True), Attempt("bench", 797, True), Attempt("tight", 801, True),
+           Attempt("bench", 803, True), Attempt("bench", 400, True), Attempt("tight", 402, True),
+           Attempt("bench", 806), Attempt("bench", 794, True), Attempt("tight", 796, True),
+           Attempt("bench", 810, True), Attempt("bench", 402), Attempt("tight", 805, True)),
 }
-DEFAULT_ATTEMPTS = (Attempt("bench", 200), Attempt("bench", 320), Attempt("bench", 512))
+DEFAULT_ATTEMPTS = (Attempt("bench", 200), Attempt("bench", 320), Attempt("bench", 512),
+                    Attempt("bench", 203, True), Attempt("bench", 317, True))
 
 # breakpoints across the ready edge: spacing and the window's half-width
 WINDOW_STEP = 1e-6

@@ -428,9 +428,11 @@ def test_stopped_run_is_repeated_with_the_next_attempt(tmp_path):
     steps = [float(deck.split("tran ")[1].split()[0]) for deck in decks]
     expected = [40e-3 / attempt.divisor for attempt in sensor.attempts("ss")[:3]]
     assert steps == pytest.approx(expected, rel=1e-4)
-    # the bench set first, then the tight set, then a window across the ready edge
-    assert "abstol=9e-15" in decks[0] and "abstol=1e-15 reltol=0.0001 trtol=1" in decks[1]
-    assert "vbreak" not in decks[0] and "vbreak break 0 pwl(0 0 0.00755 0" in decks[2]
+    # each attempt's own tolerance set and window
+    for deck, attempt in zip(decks, sensor.attempts("ss")):
+        tolerances = sensor.TOLERANCES[attempt.tolerances]
+        assert f"abstol={tolerances.abstol_for(9e-12):.2g} reltol={tolerances.reltol:g}" in deck
+        assert ("vbreak break 0 pwl(0 0 0.00755 0" in deck) == attempt.window
     assert runner.retries[sensor.Point(0.0, 0.9, 0)] == 2
 
 
@@ -447,7 +449,8 @@ def test_run_that_stops_at_every_attempt_fails(tmp_path):
     with pytest.raises(sensor.BenchError, match="every attempt"):
         runner.simulate(sensor.Point(37.0, 1.2, 1))
     steps = [float(deck.split("tran ")[1].split()[0]) for deck in decks]
-    assert steps == pytest.approx([1e-3 / 200, 1e-3 / 320, 1e-3 / 512], rel=1e-3)
+    assert steps == pytest.approx([1e-3 / 200, 1e-3 / 320, 1e-3 / 512, 1e-3 / 203, 1e-3 / 317],
+                                  rel=1e-3)
 
 
 def test_other_failures_are_not_retried(tmp_path):
@@ -465,10 +468,13 @@ def test_other_failures_are_not_retried(tmp_path):
     assert len(decks) == 1
 
 
-def test_attempts_alternate_tolerance_sets_at_ss():
-    sets = [attempt.tolerances for attempt in sensor.attempts("ss")]
-    assert all(first != second for first, second in zip(sets, sets[1:]))
-    assert len({attempt.divisor for attempt in sensor.attempts("ss")}) == len(sets)
+def test_attempts_at_ss_mix_sets_steps_and_windows():
+    attempts = sensor.attempts("ss")
+    assert {attempt.tolerances for attempt in attempts} == {"bench", "tight"}
+    assert len({(attempt.tolerances, attempt.divisor) for attempt in attempts}) == len(attempts)
+    assert attempts[0].window and any(not attempt.window for attempt in attempts)
+    # 45 slow runs all complete with 99 % where one attempt stops with p = 0.5
+    assert 45 * 0.5 ** len(attempts) < 0.012
     assert sensor.TOLERANCES["bench"].abstol_for(9e-12) == pytest.approx(9e-15)
     assert sensor.TOLERANCES["tight"].abstol_for(9e-12) == pytest.approx(1e-15)
 
