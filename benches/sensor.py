@@ -78,7 +78,10 @@ ATTEMPTS = {
     "ss": (Attempt("bench", 800), Attempt("tight", 801), Attempt("bench", 797, True),
            Attempt("tight", 796, True), Attempt("bench", 803), Attempt("tight", 805, True)),
 }
-DEFAULT_ATTEMPTS = (Attempt("bench", 200), Attempt("bench", 320), Attempt("bench", 512))
+# the tight set comes last at tt and fast, because trtol 3 stopped the comparator bench at
+# the comparator's releases at every step of the bench set
+DEFAULT_ATTEMPTS = (Attempt("bench", 200), Attempt("bench", 320), Attempt("bench", 512),
+                    Attempt("tight", 201), Attempt("tight", 323))
 
 # breakpoints across the ready edge: spacing and the window's half-width
 WINDOW_STEP = 1e-6

@@ -447,7 +447,8 @@ def test_run_that_stops_at_every_attempt_fails(tmp_path):
     with pytest.raises(sensor.BenchError, match="every attempt"):
         runner.simulate(sensor.Point(37.0, 1.2, 1))
     steps = [float(deck.split("tran ")[1].split()[0]) for deck in decks]
-    assert steps == pytest.approx([1e-3 / 200, 1e-3 / 320, 1e-3 / 512], rel=1e-3)
+    assert steps == pytest.approx([1e-3 / 200, 1e-3 / 320, 1e-3 / 512, 1e-3 / 201, 1e-3 / 323],
+                                  rel=1e-3)
 
 
 def test_other_failures_are_not_retried(tmp_path):
