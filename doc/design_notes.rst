@@ -789,6 +789,52 @@ ngspice naming vdds, so the bench keeps 1/400 of the ramp (1/800 of the 1x perio
 cmp_delay has no slow figure yet. Every stop of this bench and of the bank bench named
 the sensing source's filtered supply or the ramp node at a release of the comparator.
 
+The comparator bench is now a command bench (benches/cmp.py) with the same circuit and
+measures. It takes the sensing current from the whole-sensor benches' estimate deck, runs
+each speed in its own deck from the supply ramp, and repeats a run that the solver stops
+with the next attempt of the whole-sensor sequence. At tt the three attempts of the bench
+set stopped in both speeds, in the supply ramp, at the ready edge or at a release, with
+ngspice naming vdds or vcas. A standalone copy of the tt 1x run completed with trtol 1 at
+reltol 1e-4 and 2e-4, and stopped with trtol 3 at either reltol, on the filtered supply
+and also with sense_src on the ideal supply, with 100 pF on the filter and with 10 kΩ and
+100 pF. tt and fast runs therefore get two more attempts with the tight set, at 1/201 and
+1/323 of the period, which change nothing for a run that completes within the first three.
+signoff sim of the bench read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 20 16
+
+   * - corner
+     - 1x
+     - 4x
+     - cmp_delay
+     - attempts (1x, 4x)
+     - CPU time
+   * - tt
+     - 0.7974 %
+     - 0.2685 %
+     - 0.7974 %
+     - 4, 4
+     - 213 s
+   * - slow
+     - 0.9187 %
+     - 0.3713 %
+     - 0.9187 %
+     - 2, 2
+     - 345 s
+   * - fast
+     - 0.8685 %
+     - 0.2186 %
+     - 0.8685 %
+     - 3, 1
+     - 101 s
+
+Under the planted fault (the comparator's bias pair at w=20u) the bench read 2.6204 % at
+tt and 2.5132 % at fast, but at slow the 1x run stopped at all six attempts (at 1.49, 3.27
+twice, 3.29, 36.3 and 53.2 ms, each time at node vdds), so the fault gives no slow figure
+and is not yet counted as caught.
+
 **Noise bench.** The operating point of the zero-VGS pair at slow converges only with
 reltol 1e-3 (2e-4, 3e-4 and 5e-4 end in the transient fallback, with nodesets from a
 transient or without), and at tt that tolerance moved the one-degree slope of the period
