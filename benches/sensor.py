@@ -80,8 +80,10 @@ ATTEMPTS = {
            Attempt("bench", 806), Attempt("bench", 794, True), Attempt("tight", 796, True),
            Attempt("bench", 810, True), Attempt("bench", 402), Attempt("tight", 805, True)),
 }
+# at tt and fast the tight set follows three steps of the bench set, because trtol 3 stopped
+# the comparator bench at the comparator's releases at every step of the bench set
 DEFAULT_ATTEMPTS = (Attempt("bench", 200), Attempt("bench", 320), Attempt("bench", 512),
-                    Attempt("bench", 203, True), Attempt("bench", 317, True))
+                    Attempt("tight", 201), Attempt("tight", 323), Attempt("bench", 203, True))
 
 # breakpoints across the ready edge: spacing and the window's half-width
 WINDOW_STEP = 1e-6
