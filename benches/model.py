@@ -418,7 +418,7 @@ class ModelBench:
         deck = sensor.GENERATOR_DECK.format(
             temp=f"{temp:g}", vdd=f"{self.vdd:g}", header=self.corner_header(temp),
             netlist=self.netlist, loads=sensor.GENERATOR_LOADS, tstep=f"{PTAT_STEP:g}",
-            tstop=f"{PTAT_STOP:g}")
+            tstop=f"{PTAT_STOP:g}", half=f"{self.vdd / 2:g}", after_ready=f"{PTAT_STOP:g}")
         path, _ = self.runner.ngspice(deck, "ptat_gen" + temp_suffix(temp))
         time, (vptat, vcas, ready, supply) = read_columns(path / "generator.txt", 4)
         if abs(supply[-1] - self.vdd) > 1e-3 * self.vdd:

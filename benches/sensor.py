@@ -102,10 +102,11 @@ CHANGE_CROSSINGS = 10
 # a period within this share of the new speed's own counts as settled after a SPEED change
 SETTLED = 2e-3
 
-# the generator alone, for the run's time step and ready edge: RDY rose 27 ms after the
-# ramp in one mismatch sample at ss, so the run is long and coarse
-GENERATOR_STOP = 40e-3
+# the generator alone, for the run's time step and ready edge: RDY rose 42 ms after the
+# ramp in one mismatch sample at ss, so the run may be long, and it ends a little after RDY
+GENERATOR_STOP = 200e-3
 GENERATOR_STEP = 5e-6
+GENERATOR_AFTER_READY = 4e-3
 
 # a transient from near its end state, because the operating point of the zero-VGS pair
 # fails to converge at ss and 0 C, and a tighter abstol stopped it at tt and 0 C
@@ -138,7 +139,16 @@ xptat vdd 0 vptat vcas rdy ptat_gen
 .control
 set num_threads=1
 save v(vptat) v(vcas) v(rdy) v(vdd)
+stop when v(rdy) > {half}
 tran {tstep} {tstop} uic
+let ready_at = time[length(time)-1]
+if ready_at < {tstop}
+  let settled_at = ready_at + {after_ready}
+  set settled_at = "$&settled_at"
+  delete all
+  stop when time > $settled_at
+  resume
+end
 wrdata generator.txt v(vptat) v(vcas) v(rdy) v(vdd)
 .endc
 .end
@@ -549,7 +559,9 @@ class Runner:
         header = corner_header(self.header, point.temp, point.vdd)
         deck = GENERATOR_DECK.format(temp=f"{point.temp:g}", vdd=f"{point.vdd:g}", header=header,
                                      netlist=self.netlist, loads=GENERATOR_LOADS,
-                                     tstep=f"{GENERATOR_STEP:g}", tstop=f"{GENERATOR_STOP:g}")
+                                     tstep=f"{GENERATOR_STEP:g}", tstop=f"{GENERATOR_STOP:g}",
+                                     half=f"{point.vdd / 2:g}",
+                                     after_ready=f"{GENERATOR_AFTER_READY:g}")
         path, _ = self.ngspice(deck, name + "_generator")
         data = read_columns(path / "generator.txt", 4)
         vptat, vcas, ready = generator_levels(data[0], data[1], data[2], data[3], point.vdd)
