@@ -648,8 +648,10 @@ more than the step's margin (314 mV at slow and 0 °C against the 264 mV of the 
 239 to 344 mV across mismatch samples at slow), so every run now starts with a run of
 ptat_gen alone from the supply ramp (40 ms, 5 µs largest step, its estimated loads) that
 gives the point's own VPTAT, VCAS and ready-edge time, and a run of the sensing pair alone
-with that VCAS that gives its own I_S. Both are made once for each temperature and supply
-of a bench and cost 1 to 8 s of CPU time together. The ready-edge time also places the breakpoint
+with that VCAS that gives its own I_S. The generator's run stops 4 ms after RDY rises, or
+at 200 ms; a first cut stopped at 40 ms, and mismatch sample 6 at slow, whose RDY rises at
+42 ms with the generator alone, then gave no estimate and its lowv runs were never made. Both are made once for each temperature and supply
+of a bench and cost 1 to 15 s of CPU time together. The ready-edge time also places the breakpoint
 window of the later attempts (below) and pads the stop time of a run whose ready edge comes
 late. At the fast corner RDY rises during the supply ramp, so the last rise of RDY counts.
 
