@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: setup demo test unit signoff bench sweep model-curve model-blocks trim-mismatch speed-change resolution plots flow layout clean
+.PHONY: setup demo test unit signoff bench sweep model-curve model-blocks trim-mismatch speed-change slow-cases resolution plots flow layout clean
 
 setup: .venv/.done
 
@@ -75,6 +75,27 @@ trim-mismatch: setup layout
 # SPEED changed in mid-conversion, both ways and in either half of a period, at tt
 speed-change: setup layout
 	SENSOR_WORKERS=$(JOBS) signoff sim records/sweep.toml speedchange --corner tt
+
+# every slow-corner case at each tolerance set and largest step, stops kept, into
+# records/slow_cases.csv; each pass (settings:samples) runs the nominal cases, then that
+# many mismatch samples at 0 C, and the tight reference runs on one core beside the passes
+SLOW_PASSES := bench/800,bench/400:10 tight/400:10 tight/800:5
+slow-cases: setup layout
+	rm -f records/slow_cases.csv
+	mkdir -p build/slow_cases
+	@status=0; \
+	SENSOR_WORKERS=1 signoff sim --out build/slow_cases/reference records/sweep.toml slow_cases \
+		--corner slow -D slow_settings=reference > build/slow_cases/reference.log 2>&1 & \
+	reference=$$!; \
+	for pass in $(SLOW_PASSES); do \
+		settings=$${pass%:*}; samples=$${pass#*:}; \
+		SENSOR_WORKERS=$$(($(JOBS) - 1)) signoff sim --out build/slow_cases/nominal \
+			records/sweep.toml slow_cases --corner slow -D slow_settings=$$settings || status=1; \
+		SENSOR_WORKERS=1 signoff sim -j $$(($(JOBS) - 1)) --out build/slow_cases/samples \
+			records/sweep.toml slow_cases --corner slow --samples $$samples \
+			-D slow_settings=$$settings || status=1; \
+	done; \
+	wait $$reference || status=1; cat build/slow_cases/reference.log; exit $$status
 
 # the model's values beside the transistors' at 0, 37 and 70 C at tt
 model-blocks: setup layout
