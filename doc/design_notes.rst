@@ -845,3 +845,90 @@ temperature slope over 4 °C centred on the corner, which at tt reads 5.173 %/°
 5.166 %/°C for the forward one-degree slope at reltol 1e-4. The resolution reads 0.0197,
 0.0178 and 0.0279 °C rms at tt, slow and fast (signoff sim of the noise bench), with no
 transient fallback at any corner.
+
+Attempt sequence at the slow corner
+-----------------------------------
+
+Stops at the slow corner depend on the step sequence, so a run that the solver stops is
+made again with another attempt (a tolerance set, a largest step and, where asked for,
+breakpoints 1 µs apart over 0.5 ms across the ready edge that the generator's own run
+predicts). records/slow_cases.csv (make slow-cases, extracted core, old toggle without the
+latch capacitors) holds 184 single attempts over the slow case list: 0, 2 and 60 °C in both
+speeds, the restart in 1x, and mismatch samples 1 to 10 at 0 °C in both speeds, each at two
+nearby largest steps per setting. The tight set at 1/800 was run on the nominal cases and
+samples 1 to 5 only, a cut fixed before that pass, and sample 6 gave no run (below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 20 20
+
+   * - setting
+     - runs
+     - stops
+     - p
+     - CPU-s, completed
+     - CPU-s, stopped
+   * - bench set, 1/800 and 1/804
+     - 50
+     - 25
+     - 0.50
+     - 107 (1x 68, 4x 156)
+     - 27
+   * - bench set, 1/400 and 1/402
+     - 50
+     - 23
+     - 0.46
+     - 92 (1x 70, 4x 116)
+     - 18
+   * - tight set, 1/400 and 1/402
+     - 50
+     - 20
+     - 0.40
+     - 268 (1x 213, 4x 316)
+     - 57
+   * - tight set, 1/800 and 1/804
+     - 34
+     - 15
+     - 0.44
+     - 300 (1x 255, 4x 362)
+     - 143
+
+70 of the 83 stops fell within 0.12 ms before the ready edge of the generator run, with
+ngspice naming the generator's mirror node n2, and cost 15 to 40 CPU-s each. Six bench-set
+stops fell on a comparator trip or release, and seven tight-set stops fell late in a run
+(33 to 116 ms, naming the supply's branch) at 100 to 673 CPU-s. Stops cluster by case:
+sample 9 in 1x stopped at 6 of 6 attempts, samples 7 and 8 in 1x at every bench-set attempt,
+samples 3 and 4 in 4x at 6 of 8, and the 60 °C cases at 1 of 8. So the attempts are not
+independent draws, and a sequence of either set alone leaves the hard cases open. The
+breakpoint window is the lever for the ready edge: on sample 8 in 1x (latch capacitors in
+place), the bench set at 1/800 stopped at 4.58 ms without it, and with it completed at 1/800
+and 1/803 and stopped at 1/797 (standalone runs of the bench's deck).
+
+The sequence at ss is therefore twelve attempts, most with the window, the bench set at
+1/800 and 1/400 and their neighbours, and the tight set every third attempt for the cases
+that one set stops at every step. A stop at the ready edge costs about 20 CPU-s, so a long
+sequence costs little while the early attempts pass. With the p of 0.40 to 0.50 above taken
+as independent, twelve attempts leave 45 p^12 at most 0.011; because of the clustering this
+bound is not shown by the table, and the clean-clone run's runs_retried figures are the
+evidence. The table was made before the latch capacitors and the window attempts went in,
+and is to be made again after the generator's redesign, which moves the ready edge.
+
+At tt and fast the sequence is three steps of the bench set (1/200, 1/320, 1/512 of the
+period), then two of the tight set and one window, because the comparator bench stopped at
+every bench-set step at tt (trtol 3) and completed with the tight set.
+
+Period at slow against the largest step
+---------------------------------------
+
+The same table's completed runs differ in period from a tight-set run at 1/1600 (47.930 ms
+in 1x and 195.723 ms in 4x at 0 °C) by -2.3 % (bench set, 1/800) and -1.4 % (tight, 1/400)
+in 1x, and by -0.25 to -4.0 % in 4x. Runs of one case at the bench and tight sets with the
+same divisor agree within about 0.1 %, so the scatter follows the largest step, not the
+tolerances, and it is not monotonic in the step. At 60 °C it is 0.07 %. Two standalone
+runs of sample 9 in 1x (bench set with the window) read 50.67, 51.08 and 51.37 ms at 1/797,
+1/800 and 1/803. In the reference run the first full period is 1.44 % longer than the third
+in 1x and 0.30 % in 4x, while the sensor bench at 1/800 read the first two periods within
+0.07 %. A slow-corner period therefore carries a step-dependent error of a few percent,
+which reaches the slow trim error (about 0.2 °C per 1 % of period) and the slow speed ratio.
+Its cause was not found; the first place to look is the charge shared between RAMP and the
+fresh bank at a swap, which the step decides at the swap's fast edge.

@@ -6,7 +6,9 @@ and each fault below was shown with a concrete failing case. The table keeps the
 the fix taken into the design, the test or run that covers it and that test's result in the
 schematic runs of this release. C1 and C2 came from a second reading of the plan and the
 specification, R11 to R16 from a reading of the first circuit with CI run on a clean clone,
-and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
+R17 to R20 from a reading of the split of the core into cap_bank and toggle, and R21 to R29
+from a reading of the drawn core, the model and the counter with CI run on a clean clone and
+60 slow-corner runs repeated at varied steps and tolerances.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +228,87 @@ and R17 to R20 from a reading of the split of the core into cap_bank and toggle.
      - startup, startup_restart, speed_ratio and toggle_edges
      - startup_restart 1.66 at tt and 1.22 at fast with bank A preset at xcore.xbank_ca of
        the extraction.
+   * - R21
+     - Stops at the slow corner are a lottery over the step sequence. On the extracted core
+       at slow, 0 °C, 4x a 0.1 % change of the largest step passes or stops the ready edge,
+       and every fatal stop falls on an event (the comparator's power-up release, the ready
+       edge, a release after a trip).
+     - blocks every slow row, both lowv rows, the sweep and CI time
+     - A run that the solver stops is repeated with the next attempt of a sequence that
+       alternates the tolerance sets and the largest step, and lays breakpoints 1 µs apart
+       across the ready edge that a run of the generator alone predicts. The sequence and
+       its length come from a measured table over the slow case list (design notes,
+       "Attempt sequence at the slow corner"). The comparator still powers up high; its
+       rework waits on the comparator's resizing for the extracted core (R24).
+     - every slow row with a figure; runs_retried printed by each whole-sensor bench; CPU
+       time printed by .ci/run
+     - RESULT_R21
+   * - R22
+     - The generator's loop current is leakage-set (4.5 pA at slow), so on 10 samples at slow
+       it settles in 989 to 5006 µs and 3 of 8 loop gains lie above -3 dB.
+     - ptat_startup and ptat_loop_gain hold only at the nominal point
+     - Set the loop current by a self-cascode and hold its start-up, loop gain and VPTAT's
+       supply sensitivity over 10 samples at slow.
+     - ptat bench on 10 mismatch samples at slow
+     - Not built yet (ptat_mismatch in signoff/pending). Open.
+   * - R23
+     - The run store shared whole-sensor runs between benches, keyed by deck text in which
+       the models and cells appear only as paths.
+     - breaks the rule that benches share no results
+     - The store is removed. sensor and trim run every point of a corner once between them,
+       restart has its own bench, and lowv and model keep their own runs.
+     - every whole-sensor bench from a clean build/
+     - No bench reads a file that another wrote; RESULT_R23
+   * - R24
+     - cmp_delay passes at 0.80 % on the bare comparator, while on the extracted core the
+       delay is 3.1 % of the half-period at tt.
+     - false pass of a project row
+     - Measure cmp_delay on the extracted osc_core and size the comparator's inner stages.
+     - cmp_delay from the extracted core at every corner
+     - Not built yet: cmp_delay is still measured on the schematic comparator. Open.
+   * - R25
+     - The model takes I_S from a schematic copy of the pair, and at 0 °C the core's period
+       is 7.8 % longer than the sum of its measured parts.
+     - risks model_agreement; the model curve is short at 0 °C
+     - I_S from the core run's own charging current, and the missing term in the model.
+     - model_agreement at every corner; the datasheet's block table
+     - Not built yet. Open.
+   * - R26
+     - core.sp kept the default abstol at slow, an operating point that needs the transient
+       fallback for its step, and the estimator copy in the transient.
+     - risks core_speed_ratio
+     - The core bench is a script (benches/core.py) on the model bench's core deck, with its
+       step from a transient of the sensing pair alone, the whole-sensor tolerances and
+       attempt sequence, and no estimator copy in the measured runs.
+     - core_speed_ratio at every corner
+     - RESULT_R26
+   * - R27
+     - Ideal parts stood between IP blocks in block benches: a tanh comparator in bank.sp
+       and ideal switches on the ramp in cmp.sp.
+     - breaks the rule on ideal elements
+     - The bank bench runs the comparator schematic biased from the replica current in place
+       of the tanh source, and the comparator bench (a script, benches/cmp.py) closes the
+       loop through cap_bank's own switches and the toggle, with retries like the
+       whole-sensor benches.
+     - bank and cmp rows
+     - RESULT_R27
+   * - R28
+     - The first full period after start-up is up to 0.5 % long at fast and 0.4 % at tt, and
+       PHI once flipped at the ready edge with no CMP edge in a slow run.
+     - costs trim margin; toggle_edges at slow unknown
+     - Rows other than startup read the second full period at tt and fast, which lies within
+       0.1 % of the third; at slow the first two periods agree within 0.07 %, so the first is
+       read there (design notes, "First period after the ramp"). toggle_edges counts PHI
+       edges per CMP rise over every run of the sensor bench.
+     - trim_error and toggle_edges at every corner
+     - RESULT_R28
+   * - R29
+     - make demo ran one ngspice a core without saying so and printed unsigned errors; the
+       documents disagreed with the last CI run in places, and out_buf has no wire-load
+       estimate.
+     - minor
+     - The README says what the demo runs and prints, the trim bench prints signed errors,
+       and the figures of the README and this table come from the clean-clone run.
+     - README and datasheet read against the last CI run
+     - The demo and error wording are done; out_buf's wire loads and the datasheet's
+       remaining figures are not. Open.
