@@ -666,9 +666,11 @@ and 44.698 µs, so the first is 0.36 % and 0.49 % long and the second lies withi
 the third; in 4x the first is 0.01 % and 0.18 % long. The rows other than startup therefore
 read the second full period at tt and fast. At slow and 0 °C the first two 1x periods
 were 46830 and 46818 µs and the first two 4x periods 188020 and 187890 µs (same bench at
-slow), within 0.03 % and 0.07 % of each other, which is well inside the 0.5 % that the
-period moves between step sizes there. A further period costs 47 ms of simulated time in 1x
-and 190 ms in 4x at slow, so the slow runs read the first period.
+slow), within 0.03 % and 0.07 % of each other, and in a tight-set reference run at 1/1600 of
+the period the first was 1.44 % longer than the third in 1x and 0.30 % in 4x. Both lie
+within the few percent that the slow period moves with the largest step (below, "Period at
+slow against the largest step"), and a further period costs 47 ms of simulated time in 1x and
+190 ms in 4x at slow, so the slow runs read the first period.
 
 SPEED latch flipped at the ready edge
 -------------------------------------
@@ -924,7 +926,7 @@ The same table's completed runs differ in period from a tight-set run at 1/1600 
 in 1x and 195.723 ms in 4x at 0 °C) by -2.3 % (bench set, 1/800) and -1.4 % (tight, 1/400)
 in 1x, and by -0.25 to -4.0 % in 4x. Runs of one case at the bench and tight sets with the
 same divisor agree within about 0.1 %, so the scatter follows the largest step, not the
-tolerances, and it is not monotonic in the step. At 60 °C it is 0.07 %. Two standalone
+tolerances, and it is not monotonic in the step. At 60 °C it is 0.07 %. Three standalone
 runs of sample 9 in 1x (bench set with the window) read 50.67, 51.08 and 51.37 ms at 1/797,
 1/800 and 1/803. In the reference run the first full period is 1.44 % longer than the third
 in 1x and 0.30 % in 4x, while the sensor bench at 1/800 read the first two periods within
