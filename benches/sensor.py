@@ -105,7 +105,7 @@ SETTLED = 2e-3
 # the generator alone, for the run's time step and ready edge: RDY rose 42 ms after the
 # ramp in one mismatch sample at ss, so the run may be long, and it ends a little after RDY
 GENERATOR_STOP = 200e-3
-GENERATOR_STEP = 5e-6
+GENERATOR_STEPS = (5e-6, 4.7e-6, 5.3e-6, 2e-6, 8e-6)
 GENERATOR_AFTER_READY = 4e-3
 
 # a transient from near its end state, because the operating point of the zero-VGS pair
@@ -557,12 +557,21 @@ class Runner:
     def measure_estimate(self, point):
         name = f"t{point.temp:g}_v{point.vdd:g}".replace(".", "p").replace("-", "m")
         header = corner_header(self.header, point.temp, point.vdd)
-        deck = GENERATOR_DECK.format(temp=f"{point.temp:g}", vdd=f"{point.vdd:g}", header=header,
-                                     netlist=self.netlist, loads=GENERATOR_LOADS,
-                                     tstep=f"{GENERATOR_STEP:g}", tstop=f"{GENERATOR_STOP:g}",
-                                     half=f"{point.vdd / 2:g}",
-                                     after_ready=f"{GENERATOR_AFTER_READY:g}")
-        path, _ = self.ngspice(deck, name + "_generator")
+        stops = []
+        for number, step in enumerate(GENERATOR_STEPS):
+            deck = GENERATOR_DECK.format(temp=f"{point.temp:g}", vdd=f"{point.vdd:g}",
+                                         header=header, netlist=self.netlist,
+                                         loads=GENERATOR_LOADS, tstep=f"{step:g}",
+                                         tstop=f"{GENERATOR_STOP:g}", half=f"{point.vdd / 2:g}",
+                                         after_ready=f"{GENERATOR_AFTER_READY:g}")
+            suffix = f"_retry{number}" if number else ""
+            try:
+                path, _ = self.ngspice(deck, f"{name}_generator{suffix}")
+                break
+            except SolverStop as error:
+                stops.append(f"{step:g} s: {error}")
+        else:
+            raise BenchError(f"the generator alone stopped at every step ({'; '.join(stops)})")
         data = read_columns(path / "generator.txt", 4)
         vptat, vcas, ready = generator_levels(data[0], data[1], data[2], data[3], point.vdd)
         deck = ESTIMATE_DECK.format(temp=f"{point.temp:g}", vdd=f"{point.vdd:g}", header=header,

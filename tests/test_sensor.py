@@ -518,6 +518,34 @@ def test_generator_levels_failures():
         sensor.generator_levels(time[:2], vptat[:2], vcas[:2], ready[:2], 0.9)
 
 
+def test_generator_run_repeated_at_another_step(tmp_path):
+    runner = sensor.Runner(tmp_path, "", "netlist.spice", "ss", workers=1)
+    decks = []
+
+    def ngspice(deck, name):
+        decks.append((name, deck))
+        if len(decks) == 1:
+            raise sensor.SolverStop("ngspice failed at run: timestep too small at 0.00096 s")
+        path = tmp_path / name
+        path.mkdir()
+        if "generator" in name:
+            time, vptat, vcas, ready = generator_wave(7.8e-3)
+            np.savetxt(path / "generator.txt",
+                       np.column_stack([time, vptat, time, vcas, time, ready, time, 0.9 + 0 * time]))
+            return path, ""
+        return path, "isns_amps = 9e-12\n"
+
+    runner.ngspice = ngspice
+    estimate = runner.estimate(sensor.Point(37.0, 1.2, 0))
+    assert [name for name, _ in decks] == ["t37_v1p2_generator", "t37_v1p2_generator_retry1",
+                                          "t37_v1p2_estimate"]
+    steps = [float(deck.split("tran ")[1].split()[0]) for _, deck in decks[:2]]
+    assert steps == pytest.approx(list(sensor.GENERATOR_STEPS[:2]))
+    assert estimate.current == pytest.approx(9e-12) and estimate.vptat == pytest.approx(0.25)
+    # the other speed of the same point takes the same estimate
+    assert runner.estimate(sensor.Point(37.0, 1.2, 1)) is estimate and len(decks) == 3
+
+
 def test_read_columns(tmp_path):
     path = tmp_path / "generator.txt"
     np.savetxt(path, [[t, 0.1, t, 0.2] for t in (0.0, 1e-6, 2e-6)])
