@@ -142,17 +142,8 @@ class Parameters:
 
 def read_columns(path, count):
     """The value columns of an ngspice wrdata file, with its time axis."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 2 * count or data.shape[0] < 3:
-        raise BenchError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
-                         f"{2 * count} columns wanted")
-    time = data[:, 0]
-    if not np.all(np.isfinite(data)) or np.any(np.diff(time) < 0):
-        raise BenchError(f"{path} holds a broken time axis or a non-finite value")
-    return time, [data[:, 2 * k + 1] for k in range(count)]
+    time, *columns = sensor.read_columns(path, count)
+    return time, columns
 
 
 def settled_levels(time, vptat, vcas, ready, vdd):
