@@ -271,8 +271,8 @@ Main curves
 The period against temperature in both speeds at the three corners: markers are the whole
 sensor with the extracted core (records/sweep.csv, make sweep), lines the model with its
 parameters from the block benches on the extracted core at each corner
-(records/model_curve.csv, make model-curve). Four slow runs of the sweep stopped (0 °C in
-both speeds, 10 and 20 °C in 4x) and are left out.
+(records/model_curve.csv, make model-curve). Every run of the sweep completed. The model
+falls short of the transistors at 0 °C (Limitations).
 
 .. image:: trimmed_error.png
 
