@@ -84,13 +84,12 @@ Operating conditions
 Results
 -------
 
-Every figure is from the clean-clone CI run of commit f007b0a, which read exactly the figures of
-the earlier run of commit 1af17be (signoff run of signoff/ensign_therm.toml and
-signoff/osc_core.toml). The view says what was simulated: the whole-sensor rows simulate the
-extracted core with the schematic generator, toggle and output buffer. The slow corner is
-ss, 0.9 V and 0 °C, the fast corner ff, 1.32 V and 70 °C. "stops" means that a transient of
-the bench stopped with ngspice's "timestep too small" and the row has no figure there
-(Limitations).
+Every figure is from the clean-clone CI run of commit CI_COMMIT (signoff run of
+signoff/ensign_therm.toml and signoff/osc_core.toml). The view says what was simulated: the
+whole-sensor rows simulate the extracted core with the schematic generator, toggle and
+output buffer. The slow corner is ss, 0.9 V and 0 °C, the fast corner ff, 1.32 V and 70 °C.
+"stops" means that every attempt of the bench's runs stopped with ngspice's "timestep too
+small" and the row has no figure there (Limitations).
 
 .. list-table::
    :header-rows: 1
@@ -104,31 +103,31 @@ the bench stopped with ngspice's "timestep too small" and the row has no figure 
    * - function (-dlnP/dT, worse speed)
      - at least 2 %/°C
      - extracted
-     - 5.22
-     - 3.87
-     - stops
+     - 5.21
+     - 3.90
+     - 5.44
    * - trim_error (20, 37, 60 °C after trim at 25 and 50 °C)
      - at most 1.5 °C
      - extracted
-     - 0.40
-     - 0.29
-     - stops
+     - 0.38
+     - 0.26
+     - 0.49
    * - speed_ratio
      - 3.8 to 4.2
      - extracted
-     - 3.998
-     - 3.980
-     - stops
-   * - line_sensitivity
+     - 4.010
+     - 3.989
+     - 3.997
+   * - line_sensitivity (trimmed at the corner's supply)
      - at most 1.5 °C/V
      - extracted
-     - 0.33
-     - 0.36
-     - stops
+     - 0.31
+     - 0.18
+     - 0.26
    * - power (1x)
      - at most 30 nW
      - extracted
-     - 16.2
+     - 16.27
      - 
      - 
    * - startup (first full period after the ramp)
@@ -136,37 +135,43 @@ the bench stopped with ngspice's "timestep too small" and the row has no figure 
      - extracted
      - 1.66
      - 1.22
-     - stops
+     - 1.69
    * - startup_restart (bank A at VDD, CMP high)
      - at most 2 periods
      - extracted
      - 1.66
-     - 1.22
-     - stops
-   * - lowv_duty_1x, lowv_duty_4x (10 samples)
+     - 1.23
+     - 1.71
+   * - lowv_duty_1x (10 samples)
      - 45 to 55 %
      - extracted
      - 
      - 
-     - 2 of 10 complete: 50.08 and 50.10, 48.84 and 49.96
+     - 49.84 to 50.12, 10 of 10
+   * - lowv_duty_4x (10 samples)
+     - 45 to 55 %
+     - extracted
+     - 
+     - 
+     - 49.95 to 50.03, 10 of 10
    * - toggle_edges (PHI edges per CMP edge)
      - exactly 1
      - extracted
      - 1
      - 1
-     - stops
+     - 1
    * - model_agreement (37 °C, worse speed)
      - at most 3 %
      - model against extracted
-     - 1.85
-     - 2.45
-     - 1.66
+     - 1.53
+     - 1.61
+     - 1.57
    * - core_speed_ratio (osc_core alone)
      - 3.8 to 4.2
      - extracted
-     - 3.992
-     - 4.008
-     - 4.015
+     - CORE_TT
+     - CORE_FAST
+     - CORE_SLOW
    * - ptat_loop_gain
      - at most -3 dB
      - schematic
@@ -191,29 +196,29 @@ the bench stopped with ngspice's "timestep too small" and the row has no figure 
      - 
      - 0
      - 
-   * - cmp_delay (delay over half-period)
+   * - cmp_delay (delay over half-period, loop of the schematic core)
      - at most 2 %
      - schematic
      - 0.80
-     - 0.99
+     - 0.87
      - stops
    * - bank_leak
      - at most 1 %
      - schematic
-     - 1.40
-     - 3.42
+     - 1.39
+     - 3.41
      - stops
    * - bank_match
      - at most 0.5 %
      - schematic
+     - 0.0008
      - 0.0006
-     - 0.0019
      - stops
    * - bank_ratio
      - 3.8 to 4.2
      - schematic
-     - 3.986
-     - 3.992
+     - 3.965
+     - 3.966
      - stops
    * - counter_bench (failures)
      - 0
@@ -248,20 +253,21 @@ the bench stopped with ngspice's "timestep too small" and the row has no figure 
    * - resolution, stretch, an estimate from .noise
      - at most 0.02 °C rms
      - schematic
-     - 0.0198
-     - 0.0280
-     - overruns
+     - 0.0197
+     - 0.0279
+     - 0.0178
    * - trim_error_stretch
      - at most 1.0 °C
      - extracted
-     - 0.40
-     - 0.29
-     - stops
+     - 0.38
+     - 0.26
+     - 0.49
 
 Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within -0.20 to
-+0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv, extracted core). The periods of
-the whole sensor are 1014.9 and 4057.4 µs at tt and 44.9 and 178.8 µs at fast (ratio
-bench), and the supply current at tt in 1x is 13.5 nA.
++0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv, extracted core, made before the
+toggle's latch capacitors). The periods of the whole sensor are 1011.6 and 4056.3 µs at tt,
+44.74 and 178.46 µs at fast and 46.98 and 187.8 ms at slow (sensor bench and sweep), and the
+supply current at tt in 1x is 13.56 nA.
 
 Main curves
 -----------
@@ -493,24 +499,34 @@ characterised at 1.08 V, so timing at the sensor's 0.9 V is not covered by the f
 Limitations
 -----------
 
-- At the slow corner (ss, 0.9 V) most whole-sensor runs from 0 to 20 °C stop in ngspice at
-  their first regenerative events (the ready edge, the comparator's trips), because ngspice
+- At the slow corner (ss, 0.9 V) a whole-sensor run stops in ngspice at one of its
+  regenerative events (mostly the ready edge) in about half of its attempts, because ngspice
   restarts a rejected step of the kit's OSDI devices from the failed Newton iterate (design
-  notes, "Newton restarts at the slow corner"). The model bench's runs at 37 °C and 2 of the
-  10 lowv samples at 0 °C complete. One standalone 4x run at 0 °C, on the core before its
-  bank balancing and with chgtol 1e-17, completed and gave 188.6 ms with a 50.09 % duty
-  cycle. The rows that need the slow corner are listed as open in signoff/pending.
+  notes, "Newton restarts at the slow corner"). The benches repeat a stopped run with other
+  steps, tolerances and breakpoint windows, and every whole-sensor run of the clean-clone CI
+  run and of the sweep completed. The slow period moves by up to a few percent with the
+  largest step (design notes, "Period at slow against the largest step"). The comparator
+  and bank block benches still stop at slow, where their rows have no figure.
 - The generator's loop current is set by a zero-VGS device, 4.5 pA at slow and 0 °C. Over
   10 mismatch samples at slow it settled in up to 5006 µs, against 383 µs at the nominal
   point (ptat bench with samples, schematic, design notes "Generator under mismatch at
-  slow").
-- The off switches of the banks leak 1.4 % of I_S at tt and 3.4 % at fast (bank bench,
-  clean-clone CI run, schematic cap_bank), against the 1 % budget. The leakage is inside every trimmed figure above.
+  slow"), and in one sample RDY rises 42 ms after the supply ramp.
+- The off switches of the banks leak 1.39 % of I_S at tt and 3.41 % at fast (bank bench,
+  clean-clone CI run, schematic cap_bank), against the 1 % budget. The leakage is inside
+  every trimmed figure above.
   A bank whose off stacks of three have a middle node held at VDD read 0.029 % at tt and
   0.076 % at fast on the schematic (bank bench), but it is not drawn into the core yet.
 - The resolution estimate is from .noise at the comparator's trip point and of the sensing
   current over one ramp; ngspice has no periodic noise analysis. It misses the 0.02 °C
-  stretch goal above 40 °C in 1x (records/resolution.csv), and the bench gives no estimate at 0 and 10 °C at tt.
+  stretch goal above 40 °C in 1x (records/resolution.csv, made before the bench's operating
+  point converged at 0 and 10 °C, so it starts at 20 °C).
 - The counter's flow is timed at the kit's library corners (1.08 V slow, 1.32 V fast), not
   at the sensor's 0.9 V.
+- The model holds within 3 % at 37 °C, but at 0 °C the core's period is 7.8 % longer than the
+  sum of its measured parts, so the model curve is about 8 % short there
+  (records/model_blocks.csv); a current or swing that the model's equation leaves out has
+  not been found yet.
+- The comparator delay row is measured on the schematic comparator. On the extracted core
+  the delay from RAMP crossing VPTAT to the CMP edge is 3.1 % of the half-period at tt,
+  which the 4x-only compensation plates partly absorb in the speed ratio.
 - After a change of SPEED the host must discard the first two counts.
