@@ -52,9 +52,6 @@ TOLERANCES = {
     "bench": Tolerances("bench", reltol=2e-4, trtol=3, abstol_share=1e-3),
     "tight": Tolerances("tight", reltol=1e-4, trtol=1, abstol=1e-15),
 }
-ABSTOL_SHARE = TOLERANCES["bench"].abstol_share
-RELTOL = TOLERANCES["bench"].reltol
-TRTOL = TOLERANCES["bench"].trtol
 
 
 @dataclass(frozen=True)
@@ -313,12 +310,6 @@ def full_periods(wave, half, after=RAMP_END):
     return [end - start for start, end in zip(times[::2], times[2::2])]
 
 
-def period_and_duty(wave, half, after=RAMP_END):
-    """First full period of OUT between two like edges after the ramp, and its high share in %."""
-    period, _, _, duty = settled_period(wave, half, 0, after)
-    return period, duty
-
-
 def supply_power(wave, vdd, start, end):
     """Average power drawn from the supply between two times, in watts."""
     window = (wave.time >= start) & (wave.time <= end)
@@ -433,11 +424,6 @@ def supply_ramp(vdd, steps=RAMP_STEPS, rise=RAMP_END):
 
 def attempts(process):
     return ATTEMPTS.get(process, DEFAULT_ATTEMPTS)
-
-
-def step_divisors(process):
-    """Largest steps of the attempts at a process, as fractions of the 1x period."""
-    return tuple(attempt.divisor for attempt in attempts(process))
 
 
 def settled_index(process):

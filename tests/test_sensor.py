@@ -31,6 +31,11 @@ def square_wave(period, duty, start, stop, high_first=True, vdd=1.2, points=2000
     return time, out
 
 
+def first_period(wave, half):
+    period, _, _, duty = sensor.settled_period(wave, half, 0)
+    return period, duty
+
+
 def wave_of(time, out, cmp=None, phi=None, supply=None):
     zeros = np.zeros_like(time)
     return sensor.Wave(time, out, zeros if cmp is None else cmp, zeros if phi is None else phi,
@@ -43,7 +48,7 @@ def wave_of(time, out, cmp=None, phi=None, supply=None):
 @pytest.mark.parametrize("high_first", [True, False])
 def test_period_and_duty_known(duty, high_first):
     time, out = square_wave(300e-6, duty, 130e-6, 1.2e-3, high_first)
-    period, measured = sensor.period_and_duty(wave_of(time, out), 0.6)
+    period, measured = first_period(wave_of(time, out), 0.6)
     assert period == pytest.approx(300e-6, rel=2e-3)
     assert measured == pytest.approx(100 * duty, abs=0.3)
 
@@ -53,7 +58,7 @@ def test_edges_before_the_ramp_end_are_ignored():
     wave = wave_of(time, out)
     first = sensor.crossings(time, out, 0.6, sensor.RAMP_END)[0][0]
     assert first > sensor.RAMP_END
-    assert sensor.period_and_duty(wave, 0.6)[0] == pytest.approx(40e-6, rel=2e-3)
+    assert first_period(wave, 0.6)[0] == pytest.approx(40e-6, rel=2e-3)
 
 
 def test_crossing_direction_and_interpolation():
@@ -65,9 +70,9 @@ def test_crossing_direction_and_interpolation():
 def test_too_few_edges_fail():
     time, out = square_wave(1e-3, 0.5, 130e-6, 1.0e-3)
     with pytest.raises(sensor.BenchError, match="3 needed"):
-        sensor.period_and_duty(wave_of(time, out), 0.6)
+        first_period(wave_of(time, out), 0.6)
     with pytest.raises(sensor.BenchError):
-        sensor.period_and_duty(wave_of(time, np.zeros_like(time)), 0.6)
+        first_period(wave_of(time, np.zeros_like(time)), 0.6)
 
 
 @pytest.mark.parametrize("current,vdd", [(10e-9, 1.2), (20e-9, 0.9)])
@@ -373,7 +378,7 @@ def test_deck_period_on_standin(tmp_path, speed, ratio):
     runner = standin_runner(tmp_path, ".param standin_duty=0.4")
     runner.estimate = lambda point: fake_estimate(300e-6, 3.6e-10, 150e-6)
     wave = runner.simulate(sensor.Point(37.0, 1.2, speed))
-    period, duty = sensor.period_and_duty(wave, 0.6)
+    period, duty = first_period(wave, 0.6)
     assert period == pytest.approx(300e-6 * ratio, rel=5e-3)
     assert duty == pytest.approx(40.0, abs=0.5)
     assert sensor.edges_per_rise(wave, 0.6) == pytest.approx(1.0, abs=0.2)
@@ -395,7 +400,7 @@ def test_deck_dead_sensor_fails(tmp_path):
     runner.estimate = lambda point: fake_estimate(300e-6, 3.6e-10, 150e-6)
     wave = runner.simulate(sensor.Point(37.0, 1.2, 0))
     with pytest.raises(sensor.BenchError):
-        sensor.period_and_duty(wave, 0.6)
+        first_period(wave, 0.6)
 
 
 def fake_estimate(period_1x, current, ready=7.8e-3):
@@ -424,7 +429,7 @@ def test_stopped_run_is_repeated_with_the_next_attempt(tmp_path):
 
     runner.ngspice = ngspice
     wave = runner.simulate(sensor.Point(0.0, 0.9, 0))
-    assert sensor.period_and_duty(wave, 0.45)[0] == pytest.approx(40e-3, rel=1e-3)
+    assert first_period(wave, 0.45)[0] == pytest.approx(40e-3, rel=1e-3)
     steps = [float(deck.split("tran ")[1].split()[0]) for deck in decks]
     expected = [40e-3 / attempt.divisor for attempt in sensor.attempts("ss")[:3]]
     assert steps == pytest.approx(expected, rel=1e-4)
