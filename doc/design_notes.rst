@@ -934,3 +934,60 @@ in 1x and 0.30 % in 4x, while the sensor bench at 1/800 read the first two perio
 which reaches the slow trim error (about 0.2 °C per 1 % of period) and the slow speed ratio.
 Its cause was not found; the first place to look is the charge shared between RAMP and the
 fresh bank at a swap, which the step decides at the swap's fast edge.
+
+CPU time of the sign-off run
+----------------------------
+
+With every slow run complete and no run shared between benches, the benches' own ngspice
+runs in the clean-clone CI run took the CPU minutes below (ngspice_cpu_s printed by each
+command bench; the bank, noise and ptat decks are not counted this way and take a few
+minutes together).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - bench
+     - tt
+     - fast
+     - slow
+     - total
+   * - trim (18 runs a corner)
+     - 22.9
+     - 21.3
+     - 30.9
+     - 75.1
+   * - lowv (10 samples, 2 runs each)
+     -
+     -
+     - 68.4
+     - 68.4
+   * - sensor (4 runs)
+     - 5.2
+     - 5.4
+     - 21.1
+     - 31.7
+   * - model (block runs and 2 whole-sensor runs)
+     - 4.4
+     - 3.8
+     - 11.2
+     - 19.4
+   * - cmp
+     - 2.9
+     - 1.7
+     - 11.5
+     - 16.1
+   * - restart (1 run)
+     - 1.4
+     - 1.5
+     - 3.2
+     - 6.1
+
+The whole-sensor benches take about 200 of the run's CPU_TOTAL CPU-minutes, and the slow
+corner alone about 135. A slow 1x run costs 1 to 2 CPU-minutes and a 4x run 2 to 6, and
+lowv's sample 9 spent 17.9 minutes on three attempts. The faults rerun the ptat, cmp and
+counter benches at their corners, and the comparator fault's slow run goes through all
+twelve attempts. The budget of 200 CPU-minutes is therefore missed (ci_time in
+signoff/pending). The largest levers left are the twelve slow trim runs and the twenty lowv
+runs, each of which repeats the 8 ms of supply ramp and ready edge and the first ramp from
+the clamped node before its measured period.
