@@ -988,6 +988,6 @@ corner alone about 135. A slow 1x run costs 1 to 2 CPU-minutes and a 4x run 2 to
 lowv's sample 9 spent 17.9 minutes on three attempts. The faults rerun the ptat, cmp and
 counter benches at their corners, and the comparator fault's slow run goes through all
 twelve attempts. The budget of 200 CPU-minutes is therefore missed (ci_time in
-signoff/pending). The largest levers left are the twelve slow trim runs and the twenty lowv
+signoff/pending). The largest levers left are the eighteen slow trim runs and the twenty lowv
 runs, each of which repeats the 8 ms of supply ramp and ready edge and the first ramp from
 the clamped node before its measured period.
