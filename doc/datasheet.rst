@@ -84,7 +84,7 @@ Operating conditions
 Results
 -------
 
-Every figure is from the clean-clone CI run of commit CI_COMMIT (signoff run of
+Every figure is from the clean-clone CI run of commit 099fb42 (signoff run of
 signoff/ensign_therm.toml and signoff/osc_core.toml). The view says what was simulated: the
 whole-sensor rows simulate the extracted core with the schematic generator, toggle and
 output buffer. The slow corner is ss, 0.9 V and 0 °C, the fast corner ff, 1.32 V and 70 °C.
@@ -169,9 +169,9 @@ small" and the row has no figure there (Limitations).
    * - core_speed_ratio (osc_core alone)
      - 3.8 to 4.2
      - extracted
-     - CORE_TT
-     - CORE_FAST
-     - CORE_SLOW
+     - 3.991
+     - 4.009
+     - 4.013
    * - ptat_loop_gain
      - at most -3 dB
      - schematic
@@ -265,8 +265,8 @@ small" and the row has no figure there (Limitations).
 
 Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within -0.20 to
 +0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv, extracted core, made before the
-toggle's latch capacitors). The periods of the whole sensor are 1011.6 and 4056.3 µs at tt,
-44.74 and 178.46 µs at fast and 46.98 and 187.8 ms at slow (sensor bench and sweep), and the
+toggle's latch capacitors). The periods of the whole sensor are 1011.6 and 4057.0 µs at tt,
+44.74 and 178.46 µs at fast and 46.98 and 187.8 ms at slow (sensor bench), and the
 supply current at tt in 1x is 13.56 nA.
 
 Main curves

@@ -983,7 +983,7 @@ minutes together).
      - 3.2
      - 6.1
 
-The whole-sensor benches take about 200 of the run's CPU_TOTAL CPU-minutes, and the slow
+The whole-sensor benches take about 200 of the run's 275 CPU-minutes, and the slow
 corner alone about 135. A slow 1x run costs 1 to 2 CPU-minutes and a 4x run 2 to 6, and
 lowv's sample 9 spent 17.9 minutes on three attempts. The faults rerun the ptat, cmp and
 counter benches at their corners, and the comparator fault's slow run goes through all

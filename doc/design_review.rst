@@ -107,7 +107,7 @@ from a reading of the drawn core, the model and the counter with CI run on a cle
        taken from a separate run of the sensing pair.
      - CI wall time, printed by .ci/run
      - whole-sensor runs stop on a count of OUT crossings. With every slow run now complete
-       and no run shared between benches, .ci/run on a clean clone took CI_CPU CPU-minutes on
+       and no run shared between benches, .ci/run on a clean clone took 275 CPU-minutes on
        8 cores, over the 200 that a 2-core machine allows (ci_time in signoff/pending). Open.
    * - R10
      - A noise bench at the comparator input alone leaves out the shot noise of I_S, the
@@ -214,7 +214,7 @@ from a reading of the drawn core, the model and the counter with CI run on a cle
      - benches/core.sp closes the loop through CMP and the schematic toggle, with VPTAT,
        VCAS, RDY and SPEED from bench sources through real impedances.
      - core_speed_ratio; the layout fault
-     - core_speed_ratio CORE_TT, CORE_SLOW and CORE_FAST at tt, slow and fast (clean-clone CI
+     - core_speed_ratio 3.991, 4.013 and 4.009 at tt, slow and fast (clean-clone CI
        run); the planted layout fault is caught.
    * - R20
      - The restart preset and the CMP probe reach into xdut.xcore, which the extracted netlist
@@ -239,7 +239,7 @@ from a reading of the drawn core, the model and the counter with CI run on a cle
        rework waits on the comparator's resizing for the extracted core (R24).
      - every slow row with a figure; runs_retried printed by each whole-sensor bench; CPU
        time printed by .ci/run
-     - Every whole-sensor run of the clean-clone CI run completed at every corner, CI_RETRIED of
+     - Every whole-sensor run of the clean-clone CI run completed at every corner, 12 of
        them after a stop; lowv holds 10 of 10 samples in both speeds. 70 of 83 stops in the
        measured table fell on the generator's ready edge, and stops cluster by case, so the
        99 % bound rests on the runs rather than on the table. The comparator and bank block
@@ -283,7 +283,7 @@ from a reading of the drawn core, the model and the counter with CI run on a cle
        step from a transient of the sensing pair alone, the whole-sensor tolerances and
        attempt sequence, and no estimator copy in the measured runs.
      - core_speed_ratio at every corner
-     - core_speed_ratio CORE_TT, CORE_SLOW and CORE_FAST at tt, slow and fast, and the planted
+     - core_speed_ratio 3.991, 4.013 and 4.009 at tt, slow and fast, and the planted
        layout fault caught, in the clean-clone CI run.
    * - R27
      - Ideal parts stood between IP blocks in block benches: a tanh comparator in bank.sp

@@ -34,7 +34,8 @@ measured period. SPEED selects a 1x (0.5 pF) or 4x (2 pF) bank.
 
 ## Results
 
-Every figure below is from .ci/run on a clean clone of commit CI_COMMIT: `signoff run
+Every figure below is from .ci/run on a clean clone of commit 099fb42 (the commits after it
+remove unused bench code and add documents and records): `signoff run
 signoff/ensign_therm.toml` and, for core_speed_ratio, `signoff run signoff/osc_core.toml`.
 The whole-sensor rows simulate the extracted osc_core (capacitance only) with the schematic
 ptat_gen, toggle and out_buf. The ptat, cmp, bank and noise rows are block benches on the
@@ -56,7 +57,7 @@ and its routed block. The slow corner is ss, 0.9 V, 0 °C and the fast corner ff
 | lowv_duty_4x (10 samples) | 45 to 55 % | extracted |  |  | 49.95 to 50.03, 10 of 10 |
 | toggle_edges (PHI edges per CMP edge) | exactly 1 | extracted | 1 | 1 | 1 |
 | model_agreement (37 °C, worse speed) | at most 3 % | model against extracted | 1.53 | 1.61 | 1.57 |
-| core_speed_ratio (osc_core alone) | 3.8 to 4.2 | extracted | CORE_TT | CORE_FAST | CORE_SLOW |
+| core_speed_ratio (osc_core alone) | 3.8 to 4.2 | extracted | 3.991 | 4.009 | 4.013 |
 | ptat_loop_gain | at most -3 dB | schematic | -4.26 | -4.68 | -3.94 |
 | ptat_startup (VPTAT within 1 %) | at most 500 µs | schematic | 8.75 | 0 | 383 |
 | ptat_startup_leak | at most 1 % | schematic | 0.0006 | 0.0019 | 0.0007 |
@@ -78,19 +79,19 @@ and its routed block. The slow corner is ss, 0.9 V, 0 °C and the fast corner ff
 after the supply ramp at tt and fast and the first at slow (design notes, "First period
 after the ramp"); at slow a period moves by up to a few percent with the largest step
 (design notes, "Period at slow against the largest step"). The 1x and 4x periods of the
-whole sensor are 1011.6 and 4056.3 µs at tt. The drawn core measures 119.2 by 84.0 µm. The
+whole sensor are 1011.6 and 4057.0 µs at tt. The drawn core measures 119.2 by 84.0 µm. The
 planted faults in the generator, the layout and the counter are caught; the comparator
 fault moves cmp_delay from 0.80 to 2.62 % at tt but is not counted, because that row has no
 slow figure.
 
 A run that the solver stops is run again with the next attempt of a sequence of steps,
 tolerance sets and breakpoint windows (design notes, "Attempt sequence at the slow
-corner"). In the clean-clone run every whole-sensor run completed, CI_RETRIED of them at a later
-attempt. .ci/run took CI_WALL s of wall time and CI_CPU CPU-minutes on the 8-core design machine
+corner"). In the clean-clone run every whole-sensor run completed, 12 of them at a later
+attempt. .ci/run took 3068 s of wall time and 275 CPU-minutes on the 8-core design machine
 (make test and its children), above the 200 CPU-minutes that let CI finish within two hours
 on a 2-core machine; this is listed in signoff/pending as ci_time. Both configurations ended
 as they should (ensign_therm SIGNOFF OPEN with every miss listed, osc_core SIGNOFF PASS), and
-CI_TESTS unit tests passed.
+225 unit tests passed.
 
 Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within
 -0.20 to +0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv, made before the toggle's
