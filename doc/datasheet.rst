@@ -266,7 +266,7 @@ small" and the row has no figure there (Limitations).
 Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within -0.20 to
 +0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv, extracted core, made before the
 toggle's latch capacitors). The periods of the whole sensor are 1011.6 and 4057.0 µs at tt,
-44.74 and 178.46 µs at fast and 46.98 and 187.8 ms at slow (sensor bench), and the
+44.74 and 178.46 µs at fast and 46.98 and 187.8 ms at slow (sensor bench, same CI run), and the
 supply current at tt in 1x is 13.56 nA.
 
 Main curves
@@ -500,7 +500,8 @@ Limitations
 -----------
 
 - At the slow corner (ss, 0.9 V) a whole-sensor run stops in ngspice at one of its
-  regenerative events (mostly the ready edge) in about half of its attempts, because ngspice
+  regenerative events (mostly the ready edge) in 40 to 50 % of its attempts
+  (records/slow_cases.csv, make slow-cases), because ngspice
   restarts a rejected step of the kit's OSDI devices from the failed Newton iterate (design
   notes, "Newton restarts at the slow corner"). The benches repeat a stopped run with other
   steps, tolerances and breakpoint windows, and every whole-sensor run of the clean-clone CI

@@ -644,8 +644,9 @@ Time step from the generator alone
 
 The benches used to set the largest step from the sensing pair's current and a VPTAT of
 0.3 V scaled with absolute temperature. The generator's own VPTAT differs from that by far
-more than the step's margin (314 mV at slow and 0 °C against the 264 mV of the scaling, and
-239 to 344 mV across mismatch samples at slow), so every run now starts with a run of
+more than the step's margin (314 mV at slow and 0 °C against the 264 mV of the scaling, from
+the generator run of signoff sim of the sensor bench at slow, and 239 to 344 mV across
+mismatch samples at slow, from the ptat bench with samples), so every run now starts with a run of
 ptat_gen alone from the supply ramp (40 ms, 5 µs largest step, its estimated loads) that
 gives the point's own VPTAT, VCAS and ready-edge time, and a run of the sensing pair alone
 with that VCAS that gives its own I_S. The generator's run stops 4 ms after RDY rises, or
@@ -682,7 +683,7 @@ saved waves showed bank A's SPEED latch (node la1 of the toggle) jumping from 0 
 the single 54 ns step in which RDY rose and RA fell, and then regenerating to the 4x state,
 so the first ramp ran with all four units joined. The latch node carried 1.5 fF while its
 pass gate and its feedback changed over, and which state the solver landed in depended on
-the step (the same deck to the first OUT edge, largest step at 1/790, 1/797, 1/800 and 1/803
+the step (standalone ngspice runs of the same deck to the first OUT edge, largest step at 1/790, 1/797, 1/800 and 1/803
 of the 1x period: a correct 1x ramp, a stop at the ready edge, the flip, a correct ramp).
 A 14 fF MIM capacitor on each latch node (la1, lb1) now holds it through the change-over;
 with it the deck at the same four steps gave one correct 1x ramp and three stops at the

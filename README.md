@@ -79,7 +79,7 @@ and its routed block. The slow corner is ss, 0.9 V, 0 °C and the fast corner ff
 after the supply ramp at tt and fast and the first at slow (design notes, "First period
 after the ramp"); at slow a period moves by up to a few percent with the largest step
 (design notes, "Period at slow against the largest step"). The 1x and 4x periods of the
-whole sensor are 1011.6 and 4057.0 µs at tt. The drawn core measures 119.2 by 84.0 µm. The
+whole sensor are 1011.6 and 4057.0 µs at tt (sensor bench, same run). The drawn core measures 119.2 by 84.0 µm. The
 planted faults in the generator, the layout and the counter are caught; the comparator
 fault moves cmp_delay from 0.80 to 2.62 % at tt but is not counted, because that row has no
 slow figure.
