@@ -940,9 +940,12 @@ CPU time of the sign-off run
 ----------------------------
 
 With every slow run complete and no run shared between benches, the benches' own ngspice
-runs in the clean-clone CI run took the CPU minutes below (ngspice_cpu_s printed by each
-command bench; the bank, noise and ptat decks are not counted this way and take a few
-minutes together).
+runs in the clean-clone CI run of commit 2873781, on an otherwise idle 8-core machine, took
+the CPU minutes below (ngspice_cpu_s printed by each command bench; the bank, noise and ptat
+decks are not counted this way and take a few minutes together). The whole run took 162
+CPU-minutes and 1996 s of wall time. The same benches on a machine loaded with other
+simulations (the clean-clone run of commit 099fb42, same figures) took 275 CPU-minutes,
+because the CPU time of each run grows when more processes than cores share the machine.
 
 .. list-table::
    :header-rows: 1
@@ -954,41 +957,44 @@ minutes together).
      - slow
      - total
    * - trim (18 runs a corner)
-     - 22.9
-     - 21.3
-     - 30.9
-     - 75.1
+     - 12.6
+     - 11.6
+     - 17.1
+     - 41.2
    * - lowv (10 samples, 2 runs each)
      -
      -
-     - 68.4
-     - 68.4
+     - 38.1
+     - 38.1
    * - sensor (4 runs)
-     - 5.2
-     - 5.4
-     - 21.1
-     - 31.7
-   * - model (block runs and 2 whole-sensor runs)
-     - 4.4
-     - 3.8
-     - 11.2
-     - 19.4
-   * - cmp
-     - 2.9
-     - 1.7
-     - 11.5
-     - 16.1
-   * - restart (1 run)
-     - 1.4
-     - 1.5
+     - 3.0
      - 3.2
-     - 6.1
+     - 12.0
+     - 18.2
+   * - model (block runs and 2 whole-sensor runs)
+     - 2.3
+     - 2.0
+     - 6.3
+     - 10.6
+   * - cmp
+     - 1.8
+     - 1.0
+     - 6.6
+     - 9.5
+   * - core (osc_core configuration)
+     - 0.9
+     - 0.8
+     - 2.7
+     - 4.4
+   * - restart (1 run)
+     - 0.8
+     - 0.9
+     - 1.7
+     - 3.5
 
-The whole-sensor benches take about 200 of the run's 275 CPU-minutes, and the slow
-corner alone about 135. A slow 1x run costs 1 to 2 CPU-minutes and a 4x run 2 to 6, and
-lowv's sample 9 spent 17.9 minutes on three attempts. The faults rerun the ptat, cmp and
-counter benches at their corners, and the comparator fault's slow run goes through all
-twelve attempts. The budget of 200 CPU-minutes is therefore missed (ci_time in
-signoff/pending). The largest levers left are the eighteen slow trim runs and the twenty lowv
-runs, each of which repeats the 8 ms of supply ramp and ready edge and the first ramp from
-the clamped node before its measured period.
+The whole-sensor benches take 112 of the 162 CPU-minutes, and the slow corner about 75 of
+them; lowv's sample 9 spent 10.6 minutes on three attempts. The run is under the 200
+CPU-minutes that let CI finish within 120 minutes on a 2-core machine only when nothing
+else loads the machine. The largest levers left are the eighteen slow trim runs and the
+twenty lowv runs, each of which repeats the 8 ms of supply ramp and ready edge and the first
+ramp from the clamped node before its measured period.

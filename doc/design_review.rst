@@ -107,8 +107,9 @@ from a reading of the drawn core, the model and the counter with CI run on a cle
        taken from a separate run of the sensing pair.
      - CI wall time, printed by .ci/run
      - whole-sensor runs stop on a count of OUT crossings. With every slow run now complete
-       and no run shared between benches, .ci/run on a clean clone took 275 CPU-minutes on
-       8 cores, over the 200 that a 2-core machine allows (ci_time in signoff/pending). Open.
+       and no run shared between benches, .ci/run on a clean clone took 162 CPU-minutes and
+       1996 s on an idle 8-core machine, under the 200 that a 2-core machine allows, but 275
+       CPU-minutes on a machine loaded with other simulations.
    * - R10
      - A noise bench at the comparator input alone leaves out the shot noise of I_S, the
        largest term.

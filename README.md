@@ -87,9 +87,11 @@ slow figure.
 A run that the solver stops is run again with the next attempt of a sequence of steps,
 tolerance sets and breakpoint windows (design notes, "Attempt sequence at the slow
 corner"). In the clean-clone run every whole-sensor run completed, 12 of them at a later
-attempt. .ci/run took 3068 s of wall time and 275 CPU-minutes on the 8-core design machine
-(make test and its children), above the 200 CPU-minutes that let CI finish within two hours
-on a 2-core machine; this is listed in signoff/pending as ci_time. Both configurations ended
+attempt. .ci/run on a clean clone of commit 2873781, with the same figures, took 1996 s of
+wall time and 162 CPU-minutes on the otherwise idle 8-core design machine (make test and
+its children), under the 200 CPU-minutes that let CI finish within two hours on a 2-core
+machine; the run of 099fb42 took 275 CPU-minutes beside other simulations (design notes,
+"CPU time of the sign-off run"). Both configurations ended
 as they should (ensign_therm SIGNOFF OPEN with every miss listed, osc_core SIGNOFF PASS), and
 225 unit tests passed.
 
