@@ -136,7 +136,7 @@ small" and the row has no figure there (Limitations).
      - 1.66
      - 1.22
      - 1.69
-   * - startup_restart (bank A at VDD, CMP high)
+   * - startup_restart (bank A at VDD and CMP high at the start of the 100 µs supply ramp)
      - at most 2 periods
      - extracted
      - 1.66
@@ -250,7 +250,7 @@ small" and the row has no figure there (Limitations).
      - 0
      - 
      - 
-   * - resolution, stretch, an estimate from .noise
+   * - resolution, stretch, a lower bound from .noise without VPTAT's noise
      - at most 0.02 °C rms
      - schematic
      - 0.0197
@@ -267,7 +267,9 @@ Over 20 fixed-seed mismatch samples at tt in 1x the trimmed error stays within -
 +0.41 °C at 20, 37 and 60 °C (records/trim_mismatch.csv, extracted core, made before the
 toggle's latch capacitors). The periods of the whole sensor are 1011.6 and 4057.0 µs at tt,
 44.74 and 178.46 µs at fast and 46.98 and 187.8 ms at slow (sensor bench, same CI run), and the
-supply current at tt in 1x is 13.56 nA.
+supply current at tt in 1x is 13.56 nA. The resolution row leaves out the generator's own noise
+on VPTAT, the comparator's threshold, so it is a lower bound and not the resolution of a
+conversion (Limitations).
 
 Main curves
 -----------
@@ -290,7 +292,9 @@ trim-mismatch, extracted core).
 
 Resolution of one 1x conversion against temperature at tt, an estimate from .noise of the
 sensing current and of the comparator at its trip point, turned into period jitter
-(records/resolution.csv, make resolution, schematic blocks).
+(records/resolution.csv, make resolution, schematic blocks). The estimate leaves out the
+generator's own noise on VPTAT, so it is a lower bound and not the resolution of a
+conversion.
 
 .. image:: osc_core_layout.png
 
@@ -518,7 +522,10 @@ Limitations
   A bank whose off stacks of three have a middle node held at VDD read 0.029 % at tt and
   0.076 % at fast on the schematic (bank bench), but it is not drawn into the core yet.
 - The resolution estimate is from .noise at the comparator's trip point and of the sensing
-  current over one ramp; ngspice has no periodic noise analysis. It misses the 0.02 °C
+  current over one ramp; ngspice has no periodic noise analysis. The noise bench biases the
+  comparator from a noiseless bench VPTAT, so the generator's own noise on VPTAT, which is
+  the comparator's threshold and ends every ramp, is left out: the estimate is a lower bound
+  and not the resolution of a conversion. Even so it misses the 0.02 °C
   stretch goal above 40 °C in 1x (records/resolution.csv, made before the bench's operating
   point converged at 0 and 10 °C, so it starts at 20 °C).
 - The counter's flow is timed at the kit's library corners (1.08 V slow, 1.32 V fast), not
@@ -531,3 +538,8 @@ Limitations
   the delay from RAMP crossing VPTAT to the CMP edge is 3.1 % of the half-period at tt,
   which the 4x-only compensation plates partly absorb in the speed ratio.
 - After a change of SPEED the host must discard the first two counts.
+- With the supply up and RDY high, a state in which the ramping bank and RAMP are above
+  VPTAT while CMP is high makes no OUT edge and does not recover until RDY falls: PHI
+  changes only on a rising CMP edge, and the ramping bank is reset only while it is
+  inactive. The startup_restart row presets this state at the start of a supply ramp from
+  0 V, where RDY low clears it before the oscillator starts.

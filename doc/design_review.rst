@@ -41,9 +41,11 @@ from a reading of the drawn core, the model and the counter with CI run on a cle
      - ptat_gen gives RDY. While RDY is low both banks and RAMP are held at VSS and the toggle
        is preset. RDY falls again if the loop collapses.
      - startup (100 µs ramp, both speeds); startup_restart (bank A charged to VDD and CMP
-       high at the start)
-     - start-up 1.66 periods at tt and 1.22 at fast, restart the same, on the extracted
-       core. The slow runs stop with "timestep too small".
+       high at the start of a 100 µs supply ramp from 0 V)
+     - start-up 1.66, 1.22 and 1.69 periods and restart from the supply ramp 1.66, 1.23 and
+       1.71 at tt, fast and slow on the extracted core (clean-clone CI run). A sag that
+       leaves a bank charged with RDY high is not run; with the supply up and RDY high that
+       state does not recover (datasheet, Limitations).
    * - R3
      - A current-limited comparator output drives the toggle at 0.2 to 0.5 V/µs, so both
        latches are partly open for about a microsecond, the flip-flop can toggle twice, and
@@ -53,8 +55,8 @@ from a reading of the drawn core, the model and the counter with CI run on a cle
        feedback. Switching and short-circuit charge is budgeted under 1 pC per period.
      - power at tt; toggle_edges (PHI edges per CMP edge, exactly one) at every corner
      - power 16.3 nW at tt on the extracted core; exactly one PHI edge per CMP edge at tt,
-       fast and slow. One lowv sample at slow shows a second PHI edge soon after a trip
-       (listed in signoff/pending).
+       fast and slow. The 10 lowv samples at slow read a duty of 49.84 to 50.12 % in 1x and
+       49.95 to 50.03 % in 4x (clean-clone CI run).
    * - R4
      - In 1x the three unused units of each bank float and add about 6 fF each plus switch
        leakage to the bank, which pulls the ratio down to 3.73 to 3.9, and a model that adds
@@ -111,13 +113,14 @@ from a reading of the drawn core, the model and the counter with CI run on a cle
        1996 s on an idle 8-core machine, under the 200 that a 2-core machine allows, but 275
        CPU-minutes on a machine loaded with other simulations.
    * - R10
-     - A noise bench at the comparator input alone leaves out the shot noise of I_S, the
-       largest term.
+     - A noise bench at the comparator input alone leaves out the shot noise of I_S.
      - minor, misreports a stretch row
      - The noise bench adds the sensing current's noise from a .noise of sense_src.
      - resolution, with both terms printed
      - 0.0197 °C rms at tt, 0.0279 at fast and 0.0178 at slow (clean-clone CI run), the
-       slow operating point now without the transient fallback.
+       slow operating point now without the transient fallback. The estimate leaves out the
+       generator's own noise on VPTAT, so it is a lower bound and not the resolution of a
+       conversion.
    * - C1
      - After a SPEED change the counter reports a mixed or old-speed period as VALID, which
        the host solves with the new speed's fit and reads 8 to 25 °C hot.

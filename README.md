@@ -52,7 +52,7 @@ and its routed block. The slow corner is ss, 0.9 V, 0 °C and the fast corner ff
 | line_sensitivity (trimmed at the corner's supply) | at most 1.5 °C/V | extracted | 0.31 | 0.18 | 0.26 |
 | power (1x) | at most 30 nW | extracted | 16.27 |  |  |
 | startup (first full period after the ramp) | at most 2 periods | extracted | 1.66 | 1.22 | 1.69 |
-| startup_restart (bank A at VDD, CMP high) | at most 2 periods | extracted | 1.66 | 1.23 | 1.71 |
+| startup_restart (bank A at VDD and CMP high at the start of the 100 µs supply ramp) | at most 2 periods | extracted | 1.66 | 1.23 | 1.71 |
 | lowv_duty_1x (10 samples) | 45 to 55 % | extracted |  |  | 49.84 to 50.12, 10 of 10 |
 | lowv_duty_4x (10 samples) | 45 to 55 % | extracted |  |  | 49.95 to 50.03, 10 of 10 |
 | toggle_edges (PHI edges per CMP edge) | exactly 1 | extracted | 1 | 1 | 1 |
@@ -71,14 +71,17 @@ and its routed block. The slow corner is ss, 0.9 V, 0 °C and the fast corner ff
 | counter_setup_slack (slow and fast libraries, 5 % derate) | at least 0 ns | routed | 15.02 |  |  |
 | counter_hold_slack | at least 0 ns | routed | 0.125 |  |  |
 | counter_route (violations) | 0 | routed | 0 |  |  |
-| resolution, stretch, an estimate from .noise | at most 0.02 °C rms | schematic | 0.0197 | 0.0279 | 0.0178 |
+| resolution, stretch, a lower bound from .noise without VPTAT's noise | at most 0.02 °C rms | schematic | 0.0197 | 0.0279 | 0.0178 |
 | trim_error_stretch | at most 1.0 °C | extracted | 0.38 | 0.26 | 0.49 |
 
 "stops" means that every attempt of the bench's runs at that corner stopped with ngspice's
 "timestep too small", so the row has no figure there. The rows read the second full period
 after the supply ramp at tt and fast and the first at slow (design notes, "First period
 after the ramp"); at slow a period moves by up to a few percent with the largest step
-(design notes, "Period at slow against the largest step"). The 1x and 4x periods of the
+(design notes, "Period at slow against the largest step"). The resolution row takes the
+.noise of the sensing current and of the comparator at its trip point, with VPTAT from a
+noiseless bench source; it leaves out the generator's own noise on VPTAT, the comparator's
+threshold, so it is a lower bound and not the resolution of a conversion. The 1x and 4x periods of the
 whole sensor are 1011.6 and 4057.0 µs at tt (sensor bench, same run). The drawn core measures 119.2 by 84.0 µm. The
 planted faults in the generator, the layout and the counter are caught; the comparator
 fault moves cmp_delay from 0.80 to 2.62 % at tt but is not counted, because that row has no
